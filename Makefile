@@ -1,0 +1,95 @@
+# ==============================================================================
+# Makefile   views, sign-off and tests of the obthr12 library
+# ==============================================================================
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+
+# ------------------------------------------------------------------------------
+# Cells drawn so far, in the order they join the library
+# ------------------------------------------------------------------------------
+
+CELLS   := g33x1 g12x1 g13x1 tap fill1 fill2
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+BUILT_GDS := $(CELLS:%=build/gds/%.gds)
+MAGIC_TCL := tcl/magic/common.tcl
+
+.PHONY: all lef gds views sizes check signoff pending test venv clean
+
+all: lef gds
+
+lef: $(BUILT_LEF)
+
+gds: $(BUILT_GDS)
+
+# ------------------------------------------------------------------------------
+# Magic views, one process a cell so that make -j runs them side by side
+# ------------------------------------------------------------------------------
+
+build/lef/%.lef: mag/%.mag tcl/magic/lef.tcl $(MAGIC_TCL)
+	@mkdir -p build/log
+	$(MAGIC) tcl/magic/lef.tcl mag build/lef $* > build/log/lef_$*.log 2>&1 \
+	    || { tail -20 build/log/lef_$*.log; exit 1; }
+
+build/gds/%.gds: mag/%.mag tcl/magic/gds.tcl $(MAGIC_TCL)
+	@mkdir -p build/log
+	$(MAGIC) tcl/magic/gds.tcl mag build/gds $* > build/log/gds_$*.log 2>&1 \
+	    || { tail -20 build/log/gds_$*.log; exit 1; }
+
+# Built views are copied into the committed folders only on request, so that
+# sign-off compares the committed files with fresh ones.
+views: lef
+	cp $(BUILT_LEF) lef/
+
+# ------------------------------------------------------------------------------
+# Device sizes at five corners
+# ------------------------------------------------------------------------------
+
+sizes:
+	tclsh tcl/char/sizes.tcl build/sizes cdl/*.cdl
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+# Every stage runs even after a failure, so the log always holds the pending
+# list and the test results; the target fails if any stage failed.
+check:
+	@status=0; \
+	for stage in all signoff pending test; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || { status=1; echo "==== stage $$stage FAILED"; }; \
+	    echo "==== stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "==== signoff/pending ===="
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+# The system interpreter is used, not a user's, so that the tests run the same
+# with an empty HOME.
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
+
+test: venv
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+clean:
+	rm -rf build

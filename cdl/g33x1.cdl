@@ -1,0 +1,29 @@
+* ==============================================================================
+* g33x1.cdl   3-input C-element with weak static feedback
+* ==============================================================================
+
+.SUBCKT g33x1 a b c VGND VNB VPB VPWR O
+*.PININFO a:I b:I c:I VGND:I VNB:I VPB:I VPWR:I O:O
+
+* set network
+XMN1 Z   a    n1   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN2 n1  b    n2   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN3 n2  c    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+
+* reset network
+XMP1 Z   a    p1   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+XMP2 p1  b    p2   VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+XMP3 p2  c    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
+
+* output inverter
+XMN0 O   Z    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP0 O   Z    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* keeper
+XMNK kn  O    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+* Long channel tied on, so the set and reset stacks win at every corner and no long gate loads O.
+XMNL Z   VPWR kn   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=2.0
+XMPK kp  O    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* Long channel tied on, so the set and reset stacks win at every corner and no long gate loads O.
+XMPL Z   VGND kp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+.ENDS

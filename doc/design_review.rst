@@ -1,0 +1,189 @@
+=====================
+obthr12 design review
+=====================
+
+1 Review
+========
+
+The obthr12 architecture and the obthr12 specification were handed to
+reviewers who had no part in writing the architecture. They tried to break
+the design by working concrete cases through it and by small ngspice runs of
+their own on the kit's models. Each finding below comes with the case that
+fails. The architecture was then corrected, and later changes to it are
+reviewed the same way.
+
+2 Findings
+==========
+
+The findings, their failing cases and where each is covered are listed in
+the table below. P1 was found while the architecture was written and is
+kept here with the rest. A covering test that belongs to a later step stands
+as a row in ``signoff/pending`` until that step adds it, and CI prints the
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - ``make check`` ran only the main configuration, so the locked XOR rows
+       never ran in CI. Per-phase codes were to be read from report.json,
+       which holds only the worst value of each spec row.
+     - ``make check`` runs all three configurations. Icarus writes the
+       expected code of each phase before the bench runs, and the bench
+       compares it (``dnd.wrong_codes``). Per-phase levels are read from
+       spec/values.csv.
+     - ``signoff/xor_dr.toml`` with ``benches/xor_dnd.sp`` in ``make check``
+       (step 4)
+   * - R2
+     - high
+     - ``blif2v.tcl`` named each instance after its output net, so instance
+       z_0 clashed with port z_0. iverilog stops with "'z_0' has already
+       been declared" and Yosys with "Cannot add cell".
+     - Instances are named ``u_`` followed by the output net, in the Verilog
+       and the CDL alike.
+     - ``tcl/block/blif2v.tcl`` (step 3), with the comparator netlist
+       compiled in Icarus and Yosys
+   * - R3
+     - high
+     - Generators wrote to the committed paths. A ``[[rebuilt]]`` pair then
+       either compared a file with itself, which ``signoff`` refuses, or
+       named a file that nothing wrote, and CI replaced a stale committed
+       LEF before any check read it.
+     - Generators write only under build/. ``make views`` copies into the
+       committed folders, and ``[[rebuilt]]`` pairs each committed view with
+       its built twin.
+     - LEF from step 1 (``lef/*.lef`` against ``build/lef/*.lef``), Liberty
+       and Verilog in step 2, GENLIB in step 6
+   * - R4
+     - medium
+     - The step 3 comparator is built from the XOR, whose netlist was due
+       only in step 4. The load axis followed the routed block's net loads,
+       so routing had to come before characterisation.
+     - ``blif2v.tcl`` and the XOR fixture move to step 3. The load axis is
+       fixed at 0.5 to 100 fF (200 fF for x2 cells).
+     - ``tcl/block/blif2v.tcl`` (step 3), and a test that every routed net
+       load lies inside the axis (steps 3 and 5)
+   * - R5
+     - high
+     - The skewed corners were swapped. At sf the nfet_01v8 is fast (214 uA
+       against 185 uA at tt) and the pfet_01v8_hvt slow (41.6 uA against
+       55.5 uA), so a four-high PMOS reset stack against a 0.42/4 um NMOS
+       keeper flips in 1.9 ns at fs and never at sf. CI ran neither corner.
+     - Section 2.2 of the architecture is corrected. The flip bench runs in
+       CI at tt, ss, ff, sf and fs from ``signoff/keeper.toml``, with locked
+       rows of at most 5 ns.
+     - ``benches/flip.sp`` with ``signoff/keeper.toml`` (step 2)
+   * - R6
+     - high
+     - A minimum-width keeper needs L of 3 to 6 um to lose at every corner,
+       which hangs 21 to 42 fF of gate on O. Such a g22x1 drew 107 fJ a cycle
+       against 25 fJ for g12x1 and 29.6 fJ for the kit's or2_1, and a 3 to
+       6 um gate does not fit in 5 sites.
+     - The keeper is a minimum-length inverter with a series long-channel
+       limiter whose gate is on a rail (46 fJ for the same g22x1). Step 1
+       draws limiters of 0.42/1.5 um (NMOS) and 0.42/1.0 um (PMOS) in g22x1,
+       and 0.42/2.0 um and 0.42/1.0 um in g33x1. Site targets are set again
+       after sizing.
+     - ``benches/flip.sp`` and ``benches/hold.sp`` (step 2), energy rows of
+       ``benches/dnd.sp`` (step 6). The step 1 sizes flipped in under 1.2 ns
+       at all five corners in a schematic-level ngspice run.
+   * - R7
+     - high
+     - The stage budgets added up to 64 min on 8 cores, over the 60 min
+       limit. No time step was set (about 42 min a corner at 1 ps), and a
+       2-core machine was not planned for.
+     - Maximum time step of 10 ps, within 1.4 ps of a 1 ps run. CI must
+       finish in 45 min on 2 cores.
+     - ``.ci/run`` prints the wall time of each stage from step 1, and each
+       landing is compared with the budget
+   * - R8
+     - medium
+     - The ss model section refuses pfet_01v8_hvt at W 0.42 um with L of
+       0.5, 7, 8, 10, 15 or 20 um ("Pclm is not positive"). A limiter length
+       picked at sf with margin could void every ss run.
+     - Every W and L of a CDL must run an operating point at tt, ss, ff, sf
+       and fs. A limiter may be split into series segments whose sizes pass.
+     - ``tcl/char/sizes.tcl`` with ``tests/test_sizes.py`` (step 1)
+   * - R9
+     - medium
+     - The ff, sf and fs Liberty files were committed but never rebuilt in
+       CI, so their ``[[rebuilt]]`` pairs failed or the three views went
+       unchecked.
+     - ``make corners`` writes ff, sf and fs only under build/. Only the tt
+       and ss Liberty files are committed.
+     - ``make corners`` (step 6), tt and ss Liberty in ``[[rebuilt]]`` from
+       step 2
+   * - R10
+     - high
+     - g24w2x1 with a four-high 0.42 um PMOS reset stack deadlocks at sf
+       against a 4 or 5 um keeper (O still at 1.80 V after 200 ns, Z stuck at
+       0.40 V against a 0.67 V trip point) and needs about 5.5 um. At ss
+       ngspice aborts on a 0.42 um pfet_01v8_hvt with L of 6.6 um or more,
+       and one such device ends the whole corner's process.
+     - The keeper ratio is set by the reset stack width as well as the
+       limiter (a 1.0 um reset PMOS let a 2.5 um limiter flip at sf). Step 1
+       draws reset PMOS of 0.84 um in g22x1 and 1.0 um in g33x1. The size
+       test runs before characterisation.
+     - Size test (step 1), ``benches/flip.sp`` at five corners (step 2),
+       g24w2x1 itself in step 5
+   * - R11
+     - high
+     - The hold rows passed with no keeper at all. A g22x1 with its keeper
+       removed from Z held 1.00 of the supply for 1 us at tt, ss, ff and sf,
+       because the stored node drifts only about 15 mV in 1 us.
+     - Each hold state lasts 100 us, in which a node with no keeper drifts
+       well past 10 % at ss and 100 C. A keeper-removed fault shows that the
+       bench detects the loss.
+     - ``benches/hold.sp`` and the keeper-removed fault (step 2)
+   * - R12
+     - high
+     - The planned feedback-cut patch left the keeper gate on a net of its
+       own. ngspice found no DC solution ("singular matrix"), the node
+       settled at 0.79 V and only hold0 failed, so a ``[[fault]]`` entry
+       naming hold1 was not caught.
+     - The cut keeper gate is tied to VGND, which fails hold1 at tt and ss.
+       Each row that a fault fails is its own ``[[fault]]`` entry.
+     - Circuit fault on ``g22x1_hold1`` (step 2). The layout cut,
+       ``tests/faults/g22x1_feedback_cut_layout.patch``, is judged by lvs
+       from step 1.
+   * - R13
+     - high
+     - "Inputs disagree" took in vectors that set the gate (a = b = 1 in
+       g23x1, a = 1 alone in g24w2x1), so a correct cell failed its locked
+       hold0 row.
+     - A hold state has a weighted sum of at least 1 and below the
+       threshold, derived from ``tcl/cells.tcl``. A vector that sets the
+       gate is refused, with a test.
+     - ``benches/hold.sp`` and its vector test for the central cells
+       (step 2), for g23x1 and g24w2x1 in step 5
+   * - P1
+     - high
+     - The specification starts NMOS widths at 0.36 um, but the kit's
+       combined models have no nfet_01v8 bin below W = 0.42 um, and ngspice
+       stops on a 0.36 um device with "could not find a valid modelname".
+     - NMOS widths start at 0.42 um. The departure from the specification
+       is kept as a pending row until the kit gains a model.
+     - Row ``template:nmos_min_width`` in ``signoff/pending`` and the size
+       test (step 1)
+
+3 Checked and found sound
+=========================
+
+The following parts of the architecture were worked through and need no
+change:
+
+- The relaxed dual-rail XOR netlist of the ATN_OPT delay run gives XOR for
+  all four input codes, with one g12, nine g22 and two g13.
+- The comparator logic holds for eq, the validity signals, t01 as a 2-of-3
+  gate and t23 as g24w2x1 with input a tied low.
+- A project configuration can add ``lib`` to a corner fixed by a locked
+  limits file.
+- OpenSTA reads a C-element written as a Liberty statetable, and
+  ``yosys-abc`` reads the GENLIB format.

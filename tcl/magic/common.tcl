@@ -1,0 +1,31 @@
+# ==============================================================================
+# common.tcl   argument handling for the Magic batch scripts
+# ==============================================================================
+
+# Magic passes its own options ahead of the script's, so the script's
+# arguments are the words after the script's own path.
+proc script_arguments {script} {
+    global argv
+    set index [lsearch -glob $argv *[file tail $script]]
+    if {$index < 0} {
+        puts stderr "[file tail $script]: cannot find own arguments in: $argv"
+        exit 2
+    }
+    return [lrange $argv [expr {$index + 1}] end]
+}
+
+# Magic's load makes an empty cell when the file is missing, so the file
+# is looked for first.
+proc load_cell {magdir cell} {
+    set path [file join $magdir $cell.mag]
+    if {![file readable $path]} {
+        puts stderr "no layout: $path"
+        exit 1
+    }
+    load [file rootname $path]
+    select top cell
+    if {[cellname list self] ne $cell} {
+        puts stderr "loaded [cellname list self], expected $cell"
+        exit 1
+    }
+}

@@ -1,0 +1,24 @@
+# ==============================================================================
+# gds.tcl   GDS of each cell, written by Magic
+# ==============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+set arguments [script_arguments [info script]]
+if {[llength $arguments] < 3} {
+    puts stderr "usage: magic -dnull -noconsole -rcfile RC gds.tcl MAGDIR OUTDIR CELL ..."
+    exit 2
+}
+lassign $arguments magdir outdir
+file mkdir $outdir
+
+foreach cell [lrange $arguments 2 end] {
+    load_cell $magdir $cell
+    file delete [file join $outdir $cell.gds]
+    gds write [file join $outdir $cell.gds]
+    if {![file exists [file join $outdir $cell.gds]]} {
+        puts stderr "Magic wrote no GDS for $cell"
+        exit 1
+    }
+}
+quit -noprompt

@@ -1,0 +1,141 @@
+# ==============================================================================
+# test_template.py   row template check and Magic view scripts
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def drawn_cells():
+    text = (ROOT / "Makefile").read_text()
+    match = re.search(r"^CELLS\s*:=\s*(.+)$", text, re.MULTILINE)
+    return match.group(1).split()
+
+
+def run_template(magdir, lefdir, *cells):
+    return subprocess.run(
+        ["tclsh", str(ROOT / "tcl/magic/template.tcl"), str(magdir), str(lefdir), *cells],
+        capture_output=True, text=True, timeout=60)
+
+
+def case_copy(tmp_path, mag_edit=None, lef_edit=None):
+    for folder in ("mag", "lef"):
+        (tmp_path / folder).mkdir()
+    mag = (CASES / "template_cell.mag").read_text()
+    lef = (CASES / "template_cell.lef").read_text()
+    if mag_edit:
+        mag = mag_edit(mag)
+    if lef_edit:
+        lef = lef_edit(lef)
+    (tmp_path / "mag/template_cell.mag").write_text(mag)
+    (tmp_path / "lef/template_cell.lef").write_text(lef)
+    return tmp_path / "mag", tmp_path / "lef"
+
+
+# ------------------------------------------------------------------------------
+# Committed cells
+# ------------------------------------------------------------------------------
+
+def test_every_drawn_cell_fits_the_row():
+    result = run_template(ROOT / "mag", ROOT / "lef", *drawn_cells())
+    assert result.returncode == 0, result.stderr
+    assert len(result.stdout.splitlines()) == len(drawn_cells())
+    assert all("x 4.08 um" in line for line in result.stdout.splitlines())
+
+
+def test_case_passes_unchanged(tmp_path):
+    result = run_template(*case_copy(tmp_path), "template_cell")
+    assert result.returncode == 0, result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Abutment box
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("box, message", [
+    ("0 0 92 817", "817 units high"),
+    ("0 0 92 815", "815 units high"),
+    ("0 0 93 816", "not a whole number of sites"),
+    ("0 0 0 816", "not a whole number of sites"),
+    ("0 1 92 817", "not at the origin"),
+])
+def test_box_off_template_fails(tmp_path, box, message):
+    edit = lambda text: text.replace("FIXED_BBOX 0 0 92 816", "FIXED_BBOX " + box)
+    result = run_template(*case_copy(tmp_path, mag_edit=edit), "template_cell")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("string FIXED_BBOX 0 0 92 816\n", ""), "0 FIXED_BBOX lines"),
+    (lambda text: text.replace("FIXED_BBOX 0 0 92 816", "FIXED_BBOX 0 0 92"), "cannot read"),
+    (lambda text: text.replace("FIXED_BBOX 0 0 92 816", "FIXED_BBOX 0 0 9x2 816"), "cannot read"),
+    (lambda text: text.replace("magscale 1 2", "magscale 1 1"), "magscale 1 2"),
+])
+def test_garbled_layout_fails(tmp_path, edit, message):
+    result = run_template(*case_copy(tmp_path, mag_edit=edit), "template_cell")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# LEF
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("SIZE 0.460 BY 4.080", "SIZE 0.460 BY 4.085"), "LEF SIZE"),
+    (lambda text: text.replace("SIZE 0.460 BY 4.080", "SIZE 0.465 BY 4.080"), "LEF SIZE"),
+    (lambda text: text.replace("SITE obthr12_site", "SITE unithd"), "LEF SITE unithd"),
+    (lambda text: re.sub(r"\n\s*SIZE [^\n]*", "", text), "no SIZE"),
+    (lambda text: text.replace("MACRO template_cell", "MACRO other"), "no MACRO"),
+])
+def test_lef_off_template_fails(tmp_path, edit, message):
+    result = run_template(*case_copy(tmp_path, lef_edit=edit), "template_cell")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_missing_files_fail(tmp_path):
+    magdir, lefdir = case_copy(tmp_path)
+    assert run_template(magdir, lefdir, "nocell").returncode != 0
+    (lefdir / "template_cell.lef").unlink()
+    result = run_template(magdir, lefdir, "template_cell")
+    assert result.returncode != 0
+    assert "no LEF" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Magic view scripts
+# ------------------------------------------------------------------------------
+
+def run_magic(script, magdir, outdir, *cells):
+    return subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
+         str(ROOT / "tcl/magic" / script), str(magdir), str(outdir), *cells],
+        capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+
+
+@pytest.mark.parametrize("script, suffix", [("lef.tcl", ".lef"), ("gds.tcl", ".gds")])
+def test_magic_writes_view(tmp_path, script, suffix):
+    magdir, _ = case_copy(tmp_path)
+    result = run_magic(script, magdir, tmp_path / "out", "template_cell")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert (tmp_path / "out" / ("template_cell" + suffix)).stat().st_size > 0
+
+
+@pytest.mark.parametrize("script", ["lef.tcl", "gds.tcl"])
+def test_magic_refuses_missing_layout(tmp_path, script):
+    magdir, _ = case_copy(tmp_path)
+    result = run_magic(script, magdir, tmp_path / "out", "template_cell", "nocell")
+    assert result.returncode != 0
+    assert "no layout" in result.stdout + result.stderr
+    assert not (tmp_path / "out" / "nocell.lef").exists()

@@ -1,0 +1,48 @@
+# obthr12
+
+obthr12 is a SKY130 standard-cell library of threshold gates for dual-rail, delay-insensitive logic. The cells follow the naming of the ATN_OPT threshold library (g12 is OR2, g13 is OR3, g22 and g33 are C-elements), sit on a 12-track row of their own (4.08 um high, site `obthr12_site` of 0.46 um), and are sized for least energy at 1.8 V. Netlists mapped with ATN_OPT's GENLIB can be placed and routed with OpenROAD on that site.
+
+Every view is rebuilt from two hand-made sources per cell, the Magic layout in `mag/` and the CDL schematic in `cdl/`, by Tcl that drives Magic, netgen, ngspice and OpenROAD in batch. Generated views are written under `build/` and copied into the committed folders only by `make views`.
+
+## 1. Status
+
+The template and the central cells are drawn. The table below lists what each cell holds now.
+
+| Cell | Function | Sites | Area (um2) | Devices |
+|---|---|---|---|---|
+| g12x1 | OR2 (NOR2 and inverter) | 4 | 7.507 | 6 |
+| g13x1 | OR3 (NOR3 and inverter) | 5 | 9.384 | 8 |
+| tap | n-well to VPWR, p-well to VGND | 1 | 1.877 | 0 |
+| fill1, fill2 | rails and wells | 1, 2 | 1.877, 3.754 | 0 |
+
+Every item that is not met or not built yet stands in `signoff/pending` with its reason. No release is cut while that list holds a row.
+
+## 2. Commands
+
+The library has two commands, both run from the repository root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every view under `build/` (GDS and LEF from Magic) |
+| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the tests (pytest) |
+
+`make views` copies freshly built LEF into `lef/`, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
+
+## 3. Tools
+
+The flow needs the tools below on the PATH, with the kit under `$PDK_ROOT` (sky130A).
+
+| Tool | Used for |
+|---|---|
+| Magic | layout, GDS and LEF |
+| netgen | LVS, through `signoff` |
+| ngspice | device-size test, characterisation and benches |
+| OpenROAD | placement and routing of the blocks |
+| Icarus Verilog, Yosys | block simulation and Liberty reading |
+| KLayout | DRC, through `signoff`, and pictures |
+| tclsh with tcllib | the project's own scripts |
+| `signoff` | the project's sign-off |
+
+`signoff` is the machine's sign-off command. The project configures it in `signoff/obthr12.toml`, whose included `signoff/obthr12.limits.toml` is a copy of the specification's locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Python and pytest serve only as the test harness. `make check` makes a virtual environment under `build/venv` from the system interpreter and installs pytest there from PyPI.
