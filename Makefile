@@ -13,7 +13,7 @@ PYTHON   := $(VENV)/bin/python
 # Cells drawn so far, in the order they join the library
 # ------------------------------------------------------------------------------
 
-CELLS   := g33x1 g12x1 g13x1 tap fill1 fill2
+CELLS   := g22x1 g33x1 g12x1 g13x1 tap fill1 fill2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)

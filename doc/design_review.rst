@@ -9,8 +9,9 @@ The obthr12 architecture and the obthr12 specification were handed to
 reviewers who had no part in writing the architecture. They tried to break
 the design by working concrete cases through it and by small ngspice runs of
 their own on the kit's models. Each finding below comes with the case that
-fails. The architecture was then corrected, and later changes to it are
-reviewed the same way.
+fails. The architecture was then corrected. A later change to the
+architecture goes through the same kind of review before design work on it
+starts.
 
 2 Findings
 ==========

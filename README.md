@@ -6,10 +6,12 @@ Every view is rebuilt from two hand-made sources per cell, the Magic layout in `
 
 ## 1. Status
 
-The template and the central cells are drawn. The table below lists what each cell holds now.
+The template and the central four cells are drawn, with the tap and the fillers. The table below lists each cell as it stands, with the areas that `signoff run` reports (figure `CELL.area_um2`).
 
 | Cell | Function | Sites | Area (um2) | Devices |
 |---|---|---|---|---|
+| g22x1 | 2-input C-element, weak static feedback | 9 | 16.891 | 10 |
+| g33x1 | 3-input C-element, weak static feedback | 11 | 20.645 | 12 |
 | g12x1 | OR2 (NOR2 and inverter) | 4 | 7.507 | 6 |
 | g13x1 | OR3 (NOR3 and inverter) | 5 | 9.384 | 8 |
 | tap | n-well to VPWR, p-well to VGND | 1 | 1.877 | 0 |
