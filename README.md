@@ -17,7 +17,7 @@ The template and the central four cells are drawn, with the tap and the fillers.
 | tap | n-well to VPWR, p-well to VGND | 1 | 1.877 | 0 |
 | fill1, fill2 | rails and wells | 1, 2 | 1.877, 3.754 | 0 |
 
-Every item that is not met or not built yet stands in `signoff/pending` with its reason. No release is cut while that list holds a row.
+The template and the cells are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
 ## 2. Commands
 
