@@ -75,31 +75,27 @@ def test_box_off_template_fails(tmp_path, box, message):
     assert message in result.stderr
 
 
-@pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("string FIXED_BBOX 0 0 92 816\n", ""), "0 FIXED_BBOX lines"),
-    (lambda text: text.replace("FIXED_BBOX 0 0 92 816", "FIXED_BBOX 0 0 92"), "cannot read"),
-    (lambda text: text.replace("FIXED_BBOX 0 0 92 816", "FIXED_BBOX 0 0 9x2 816"), "cannot read"),
-    (lambda text: text.replace("magscale 1 2", "magscale 1 1"), "magscale 1 2"),
+def mag_case(edit, message):
+    return pytest.param(edit, None, message, id="mag: " + message)
+
+
+def lef_case(edit, message):
+    return pytest.param(None, edit, message, id="lef: " + message)
+
+
+@pytest.mark.parametrize("mag_edit, lef_edit, message", [
+    mag_case(lambda text: text.replace("string FIXED_BBOX 0 0 92 816\n", ""), "0 FIXED_BBOX lines"),
+    mag_case(lambda text: text.replace("FIXED_BBOX 0 0 92 816", "FIXED_BBOX 0 0 92"), "cannot read"),
+    mag_case(lambda text: text.replace("FIXED_BBOX 0 0 92 816", "FIXED_BBOX 0 0 9x2 816"), "cannot read"),
+    mag_case(lambda text: text.replace("magscale 1 2", "magscale 1 1"), "magscale 1 2"),
+    lef_case(lambda text: text.replace("SIZE 0.460 BY 4.080", "SIZE 0.460 BY 4.085"), "LEF SIZE"),
+    lef_case(lambda text: text.replace("SIZE 0.460 BY 4.080", "SIZE 0.465 BY 4.080"), "LEF SIZE"),
+    lef_case(lambda text: text.replace("SITE obthr12_site", "SITE unithd"), "LEF SITE unithd"),
+    lef_case(lambda text: re.sub(r"\n\s*SIZE [^\n]*", "", text), "no SIZE"),
+    lef_case(lambda text: text.replace("MACRO template_cell", "MACRO other"), "no MACRO"),
 ])
-def test_garbled_layout_fails(tmp_path, edit, message):
-    result = run_template(*case_copy(tmp_path, mag_edit=edit), "template_cell")
-    assert result.returncode != 0
-    assert message in result.stderr
-
-
-# ------------------------------------------------------------------------------
-# LEF
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("SIZE 0.460 BY 4.080", "SIZE 0.460 BY 4.085"), "LEF SIZE"),
-    (lambda text: text.replace("SIZE 0.460 BY 4.080", "SIZE 0.465 BY 4.080"), "LEF SIZE"),
-    (lambda text: text.replace("SITE obthr12_site", "SITE unithd"), "LEF SITE unithd"),
-    (lambda text: re.sub(r"\n\s*SIZE [^\n]*", "", text), "no SIZE"),
-    (lambda text: text.replace("MACRO template_cell", "MACRO other"), "no MACRO"),
-])
-def test_lef_off_template_fails(tmp_path, edit, message):
-    result = run_template(*case_copy(tmp_path, lef_edit=edit), "template_cell")
+def test_garbled_or_off_template_views_fail(tmp_path, mag_edit, lef_edit, message):
+    result = run_template(*case_copy(tmp_path, mag_edit, lef_edit), "template_cell")
     assert result.returncode != 0
     assert message in result.stderr
 

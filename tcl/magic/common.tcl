@@ -14,6 +14,17 @@ proc script_arguments {script} {
     return [lrange $argv [expr {$index + 1}] end]
 }
 
+# MAGDIR OUTDIR CELL ..., with OUTDIR made ready
+proc view_arguments {script} {
+    set arguments [script_arguments $script]
+    if {[llength $arguments] < 3} {
+        puts stderr "usage: magic -dnull -noconsole -rcfile RC [file tail $script] MAGDIR OUTDIR CELL ..."
+        exit 2
+    }
+    file mkdir [lindex $arguments 1]
+    return $arguments
+}
+
 # Magic's load makes an empty cell when the file is missing, so the file
 # is looked for first.
 proc load_cell {magdir cell} {

@@ -4,13 +4,8 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-set arguments [script_arguments [info script]]
-if {[llength $arguments] < 3} {
-    puts stderr "usage: magic -dnull -noconsole -rcfile RC lef.tcl MAGDIR OUTDIR CELL ..."
-    exit 2
-}
+set arguments [view_arguments [info script]]
 lassign $arguments magdir outdir
-file mkdir $outdir
 
 foreach cell [lrange $arguments 2 end] {
     load_cell $magdir $cell
