@@ -114,6 +114,7 @@ rect 124 659 158 675
 rect 382 709 416 725
 rect 38 610 72 620
 rect 382 654 416 675
+rect 382 620 388 654
 rect 382 610 416 620
 rect 124 391 158 493
 rect 65 357 81 391
@@ -131,6 +132,7 @@ rect 29 79 72 95
 rect 124 129 158 145
 rect 124 17 158 95
 rect 210 129 244 146
+rect 382 146 388 180
 rect 210 79 244 95
 rect 296 129 330 145
 rect 296 17 330 95
@@ -149,11 +151,11 @@ rect 213 799 247 833
 rect 305 799 339 833
 rect 397 799 431 833
 rect 38 620 72 654
-rect 382 620 416 654
+rect 388 620 422 654
 rect 124 493 158 527
 rect 38 146 72 180
 rect 210 146 244 180
-rect 382 146 416 180
+rect 388 146 422 180
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -172,14 +174,14 @@ rect 32 654 78 666
 rect 32 620 38 654
 rect 72 620 78 654
 rect 32 180 78 620
-rect 376 654 422 666
-rect 376 620 382 654
-rect 416 620 422 654
-rect 376 539 422 620
-rect 118 527 422 539
+rect 382 654 428 666
+rect 382 620 388 654
+rect 422 620 428 654
+rect 382 539 428 620
+rect 118 527 428 539
 rect 118 493 124 527
-rect 158 493 422 527
-rect 118 481 422 493
+rect 158 493 428 527
+rect 118 481 428 493
 rect 32 146 38 180
 rect 72 146 78 180
 rect 32 134 78 146
@@ -187,10 +189,10 @@ rect 204 180 250 481
 rect 204 146 210 180
 rect 244 146 250 180
 rect 204 134 250 146
-rect 376 180 422 481
-rect 376 146 382 180
-rect 416 146 422 180
-rect 376 134 422 146
+rect 382 180 428 481
+rect 382 146 388 180
+rect 422 146 428 180
+rect 382 134 428 146
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
