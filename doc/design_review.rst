@@ -93,8 +93,9 @@ list.
        and 0.42/2.0 um and 0.42/1.0 um in g33x1. Site targets are set again
        after sizing.
      - ``benches/flip.sp`` and ``benches/hold.sp`` (step 2), energy rows of
-       ``benches/dnd.sp`` (step 6). The step 1 sizes flipped in under 1.2 ns
-       at all five corners in a schematic-level ngspice run.
+       ``benches/dnd.sp`` (step 6). The step 1 sizes come from a
+       schematic-level ngspice study, not kept in the project, in which they
+       flipped in under 1.2 ns at all five corners.
    * - R7
      - high
      - The stage budgets added up to 64 min on 8 cores, over the 60 min
