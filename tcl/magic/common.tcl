@@ -26,8 +26,11 @@ proc view_arguments {script} {
 }
 
 # Magic's load makes an empty cell when the file is missing, so the file
-# is looked for first.
+# is looked for first. File locking is off because the GDS and LEF runs of one
+# cell read it side by side, and a cell opened read-only gets a LEF without
+# its header.
 proc load_cell {magdir cell} {
+    locking disable
     set path [file join $magdir $cell.mag]
     if {![file readable $path]} {
         puts stderr "no layout: $path"
