@@ -10,10 +10,14 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
 # ------------------------------------------------------------------------------
-# Cells drawn so far, in the order they join the library
+# Cells of the library, read from the sign-off configuration
 # ------------------------------------------------------------------------------
 
-CELLS   := g22x1 g33x1 g12x1 g13x1 tap fill1 fill2
+# A cell joins the library in one place, the cells list of obthr12.toml.
+CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/obthr12.toml | tr -d '",')
+ifeq ($(strip $(CELLS)),)
+$(error no cells list in signoff/obthr12.toml)
+endif
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)

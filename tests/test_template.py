@@ -4,8 +4,8 @@
 
 import os
 import re
-import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -16,9 +16,8 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
 
 
 def drawn_cells():
-    text = (ROOT / "Makefile").read_text()
-    match = re.search(r"^CELLS\s*:=\s*(.+)$", text, re.MULTILINE)
-    return match.group(1).split()
+    with open(ROOT / "signoff/obthr12.toml", "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
 
 
 def run_template(magdir, lefdir, *cells):
