@@ -52,6 +52,27 @@ views: lef
 	cp $(BUILT_LEF) lef/
 
 # ------------------------------------------------------------------------------
+# Benches generated from the cell table
+# ------------------------------------------------------------------------------
+
+BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp
+
+.PHONY: benches bench-views
+
+all: benches
+
+benches: $(BUILT_BENCHES)
+
+build/benches/%.sp: tcl/bench/decks.tcl tcl/cells.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
+	tclsh tcl/bench/decks.tcl $* $@ $(CELLS)
+
+views: bench-views
+
+bench-views: benches
+	@mkdir -p benches
+	cp $(BUILT_BENCHES) benches/
+
+# ------------------------------------------------------------------------------
 # Device sizes at five corners
 # ------------------------------------------------------------------------------
 

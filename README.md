@@ -25,10 +25,10 @@ The library has two commands, both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view under `build/` (GDS and LEF from Magic) |
+| `make` | builds every view under `build/` (GDS and LEF from Magic) and the hold and flip benches |
 | `make check` | builds, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the tests (pytest) |
 
-`make views` copies freshly built LEF into `lef/`, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
+`make views` copies freshly built LEF into `lef/` and the generated benches into `benches/`, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
 
 ## 3. Tools
 
