@@ -1,0 +1,26 @@
+* ==============================================================================
+* bench_g22x1_keeper_gate_grounded.sp   g22x1 with its keeper cut from O
+* ==============================================================================
+
+* The keeper's gates are tied to VGND in place of O, so its PMOS side pulls
+* Z up in every state and O cannot stay high while the inputs disagree.
+.SUBCKT g22x1 a b VGND VNB VPB VPWR O
+
+* set network
+XMN1 Z   a    n1   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN2 n1  b    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+
+* reset network
+XMP1 Z   a    p1   VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMP2 p1  b    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+
+* output inverter
+XMN0 O   Z    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP0 O   Z    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* keeper
+XMN3 kn  VGND VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN4 Z   VPWR kn   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=1.5
+XMP3 kp  VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP4 Z   VGND kp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+.ENDS
