@@ -52,6 +52,28 @@ views: lef
 	cp $(BUILT_LEF) lef/
 
 # ------------------------------------------------------------------------------
+# Verilog models from the cell table and the tt Liberty
+# ------------------------------------------------------------------------------
+
+# Not in all yet, because nothing writes the tt Liberty so far.
+TT_LIBERTY    := build/lib/obthr12__tt_025C_1v80.lib
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG_TCL   := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
+
+.PHONY: verilog verilog-views
+
+verilog: $(BUILT_VERILOG)
+
+build/verilog/%.v: $(TT_LIBERTY) $(VERILOG_TCL)
+	tclsh tcl/views/verilog.tcl $(TT_LIBERTY) build/verilog $*
+
+views: verilog-views
+
+verilog-views: verilog
+	@mkdir -p verilog
+	cp $(BUILT_VERILOG) verilog/
+
+# ------------------------------------------------------------------------------
 # Device sizes at five corners
 # ------------------------------------------------------------------------------
 
