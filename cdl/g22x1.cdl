@@ -15,13 +15,17 @@ XMP2 p1  b    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
 * output inverter
 XMN0 O   Z    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP0 O   Z    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP0 O   Z    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
 * keeper
-XMN3 kn  O    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-* Long channel with its gate on VPWR keeps the keeper weaker than the reset stack at every corner, and O drives no long gate.
-XMN4 Z   VPWR kn   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=1.5
-XMP3 kp  O    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* Long channel with its gate on VGND keeps the keeper weaker than the set stack at every corner, and O drives no long gate.
-XMP4 Z   VGND kp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+XMN3 Z   O    kn   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+* Limiter 0.42/1.78 um, gate on VPWR. It sits at the VGND end, so its long
+* channel never loads Z, and 1.78 um is the longest that fits the nine-site
+* row. Its length keeps the keeper weaker than the reset stack at every corner.
+XMN4 kn  VPWR VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=1.78
+XMP3 Z   O    kp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* Limiter 0.42/1.0 um, gate on VGND. It sits at the VPWR end, so its long
+* channel never loads Z, and its length keeps the keeper weaker than the set
+* stack at every corner.
+XMP4 kp  VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
 .ENDS

@@ -7,116 +7,141 @@ rect -38 380 866 854
 << pwell >>
 rect 28 -11 52 11
 << scnmos >>
-rect 83 70 113 154
-rect 169 70 199 154
-rect 255 70 555 154
-rect 620 70 650 154
-rect 706 70 736 154
+rect 80 70 110 154
+rect 164 70 520 154
+rect 562 70 592 154
+rect 646 70 676 154
+rect 718 70 748 154
 << scpmoshvt >>
-rect 83 650 113 734
-rect 169 650 199 734
-rect 355 650 555 734
-rect 620 566 650 734
-rect 706 566 736 734
+rect 80 566 110 734
+rect 646 566 676 734
+rect 718 566 748 734
+rect 309 650 509 734
+rect 551 650 581 734
 << ndiff >>
-rect 30 129 83 154
-rect 30 95 38 129
-rect 72 95 83 129
-rect 30 70 83 95
-rect 113 129 169 154
-rect 113 95 124 129
-rect 158 95 169 129
-rect 113 70 169 95
-rect 199 70 255 154
-rect 555 129 620 154
-rect 555 95 566 129
-rect 600 95 620 129
-rect 555 70 620 95
-rect 650 70 706 154
-rect 736 129 789 154
-rect 736 95 747 129
-rect 781 95 789 129
-rect 736 70 789 95
+rect 28 70 80 95
+rect 110 70 164 95
+rect 520 70 562 154
+rect 592 70 646 95
+rect 676 70 718 154
+rect 748 70 800 95
+rect 28 95 36 129
+rect 70 95 80 129
+rect 110 95 120 129
+rect 154 95 164 129
+rect 592 95 602 129
+rect 636 95 646 129
+rect 748 95 758 129
+rect 792 95 800 129
+rect 28 129 80 154
+rect 110 129 164 154
+rect 592 129 646 154
+rect 748 129 800 154
 << pdiff >>
-rect 30 709 83 734
-rect 30 675 38 709
-rect 72 675 83 709
-rect 30 650 83 675
-rect 113 709 169 734
-rect 113 675 124 709
-rect 158 675 169 709
-rect 113 650 169 675
-rect 199 650 355 734
-rect 555 709 620 734
-rect 555 675 566 709
-rect 600 675 620 709
-rect 555 650 620 675
-rect 570 566 620 650
-rect 650 566 706 734
-rect 736 709 789 734
-rect 736 675 747 709
-rect 781 675 789 709
-rect 736 566 789 675
+rect 28 566 80 591
+rect 110 566 164 591
+rect 596 566 646 650
+rect 676 566 718 734
+rect 748 566 800 591
+rect 28 591 36 625
+rect 70 591 80 625
+rect 110 591 120 625
+rect 154 591 164 625
+rect 748 591 758 625
+rect 792 591 800 625
+rect 28 625 80 675
+rect 110 625 164 650
+rect 748 625 800 675
+rect 110 650 309 675
+rect 509 650 551 734
+rect 581 650 646 675
+rect 28 675 36 709
+rect 70 675 80 709
+rect 110 675 120 709
+rect 154 675 220 709
+rect 254 675 309 709
+rect 581 675 602 709
+rect 636 675 646 709
+rect 748 675 758 709
+rect 792 675 800 709
+rect 28 709 80 734
+rect 110 709 309 734
+rect 581 709 646 734
+rect 748 709 800 734
 << ndiffc >>
-rect 38 95 72 129
-rect 124 95 158 129
-rect 566 95 600 129
-rect 747 95 781 129
+rect 36 95 70 129
+rect 120 95 154 129
+rect 602 95 636 129
+rect 758 95 792 129
 << pdiffc >>
-rect 38 675 72 709
-rect 124 675 158 709
-rect 566 675 600 709
-rect 747 675 781 709
+rect 36 591 70 625
+rect 120 591 154 625
+rect 758 591 792 625
+rect 36 675 70 709
+rect 120 675 154 709
+rect 220 675 254 709
+rect 602 675 636 709
+rect 758 675 792 709
 << poly >>
-rect 83 734 113 760
-rect 169 734 199 760
-rect 355 734 555 760
-rect 620 734 650 760
-rect 706 734 736 760
-rect 83 271 113 650
-rect 169 407 199 650
-rect 355 459 555 650
-rect 355 425 480 459
-rect 514 425 555 459
-rect 355 409 555 425
-rect 157 391 211 407
-rect 157 357 167 391
-rect 201 357 211 391
-rect 157 341 211 357
-rect 71 255 125 271
-rect 71 221 81 255
-rect 115 221 125 255
-rect 71 205 125 221
-rect 83 154 113 205
-rect 169 154 199 341
-rect 620 339 650 566
-rect 706 475 736 566
-rect 694 459 748 475
-rect 694 425 704 459
-rect 738 425 748 459
-rect 694 409 748 425
-rect 608 323 662 339
-rect 608 289 618 323
-rect 652 289 662 323
-rect 608 273 662 289
-rect 255 243 555 259
-rect 255 209 265 243
-rect 299 209 555 243
-rect 255 154 555 209
-rect 620 154 650 273
-rect 706 154 736 409
-rect 83 44 113 70
-rect 169 44 199 70
-rect 255 44 555 70
-rect 620 44 650 70
-rect 706 44 736 70
+rect 80 44 110 70
+rect 164 44 520 70
+rect 562 44 592 70
+rect 646 44 676 70
+rect 718 44 748 70
+rect 80 154 110 352
+rect 164 154 520 180
+rect 562 154 592 284
+rect 646 154 676 273
+rect 718 154 748 201
+rect 222 180 252 420
+rect 718 201 790 231
+rect 382 222 448 232
+rect 760 231 790 381
+rect 382 232 398 266
+rect 432 232 448 266
+rect 382 266 448 276
+rect 646 273 714 289
+rect 400 276 430 624
+rect 508 284 592 300
+rect 646 289 670 323
+rect 704 289 714 323
+rect 508 300 518 334
+rect 552 300 592 334
+rect 646 323 714 339
+rect 508 334 592 350
+rect 646 339 676 566
+rect 562 350 592 510
+rect 80 352 164 368
+rect 80 368 120 402
+rect 154 368 164 402
+rect 718 381 790 411
+rect 80 402 164 418
+rect 718 411 748 460
+rect 80 418 110 566
+rect 210 420 264 436
+rect 210 436 220 470
+rect 254 436 264 470
+rect 718 460 772 476
+rect 210 470 264 486
+rect 718 476 728 510
+rect 762 476 772 510
+rect 551 510 592 540
+rect 718 510 772 526
+rect 718 526 748 566
+rect 551 540 581 650
+rect 309 624 509 650
+rect 80 734 110 760
+rect 309 734 509 760
+rect 551 734 581 760
+rect 646 734 676 760
+rect 718 734 748 760
 << polycont >>
-rect 480 425 514 459
-rect 167 357 201 391
-rect 81 221 115 255
-rect 704 425 738 459
-rect 618 289 652 323
-rect 265 209 299 243
+rect 398 232 432 266
+rect 670 289 704 323
+rect 518 300 552 334
+rect 120 368 154 402
+rect 220 436 254 470
+rect 728 476 762 510
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -128,39 +153,20 @@ rect 523 799 581 833
 rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 828 833
-rect 38 709 72 725
-rect 38 654 72 675
-rect 124 709 158 799
-rect 124 659 158 675
-rect 38 610 72 620
-rect 167 391 201 407
-rect 72 357 167 391
-rect 167 341 201 357
-rect 65 221 81 255
-rect 115 221 124 255
-rect 265 243 299 799
-rect 566 709 600 725
-rect 566 654 600 675
-rect 747 709 781 799
-rect 747 659 781 675
-rect 566 610 600 620
-rect 265 193 299 209
-rect 480 459 514 475
-rect 688 425 704 459
-rect 738 425 799 459
-rect 29 146 38 180
-rect 29 129 72 146
-rect 29 95 38 129
-rect 29 79 72 95
-rect 124 129 158 145
-rect 124 17 158 95
-rect 480 17 514 425
-rect 602 289 618 323
-rect 652 289 707 323
-rect 566 129 600 146
-rect 566 79 600 95
-rect 747 129 781 145
-rect 747 17 781 95
+rect 120 575 154 799
+rect 220 470 254 799
+rect 758 575 792 799
+rect 29 79 70 725
+rect 602 79 636 725
+rect 104 368 602 402
+rect 204 436 270 470
+rect 70 300 568 334
+rect 670 273 707 339
+rect 728 460 799 527
+rect 382 232 448 266
+rect 398 17 432 232
+rect 120 17 154 145
+rect 758 17 792 145
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -181,12 +187,6 @@ rect 489 799 523 833
 rect 581 799 615 833
 rect 673 799 707 833
 rect 765 799 799 833
-rect 38 620 72 654
-rect 38 357 72 391
-rect 124 221 158 255
-rect 566 620 600 654
-rect 38 146 72 180
-rect 566 146 600 180
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -209,28 +209,6 @@ rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 828 833
 rect 0 768 828 799
-rect 32 654 78 666
-rect 32 620 38 654
-rect 72 620 78 654
-rect 32 391 78 620
-rect 32 357 38 391
-rect 72 357 78 391
-rect 32 180 78 357
-rect 560 654 606 666
-rect 560 620 566 654
-rect 600 620 606 654
-rect 560 267 606 620
-rect 118 255 606 267
-rect 118 221 124 255
-rect 158 221 606 255
-rect 118 209 606 221
-rect 32 146 38 180
-rect 72 146 78 180
-rect 32 134 78 146
-rect 560 180 606 209
-rect 560 146 566 180
-rect 600 146 606 180
-rect 560 134 606 146
 rect 0 17 828 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -244,9 +222,9 @@ rect 707 -17 765 17
 rect 799 -17 828 17
 rect 0 -48 828 -17
 << labels >>
-flabel locali s 602 289 707 323 0 FreeSans 200 0 0 0 a
+flabel locali s 673 289 707 323 0 FreeSans 200 0 0 0 a
 port 1 nsew signal input
-flabel locali s 688 425 799 459 0 FreeSans 200 0 0 0 b
+flabel locali s 765 493 799 527 0 FreeSans 200 0 0 0 b
 port 2 nsew signal input
 flabel metal1 s 0 -48 828 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
@@ -256,7 +234,7 @@ flabel nwell s 31 810 51 827 0 FreeSans 200 0 0 0 VPB
 port 5 nsew power bidirectional
 flabel metal1 s 0 768 828 864 0 FreeSans 200 0 0 0 VPWR
 port 6 nsew power bidirectional abutment
-flabel locali s 29 79 72 180 0 FreeSans 200 0 0 0 O
+flabel locali s 29 221 63 255 0 FreeSans 200 0 0 0 O
 port 7 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 828 816
