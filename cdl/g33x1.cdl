@@ -17,13 +17,17 @@ XMP3 p2  c    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0  l=0.15
 
 * output inverter
 XMN0 O   Z    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP0 O   Z    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP0 O   Z    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
 * keeper
-XMNK kn  O    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-* Long channel tied on, so the set and reset stacks win at every corner and no long gate loads O.
-XMNL Z   VPWR kn   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=2.0
-XMPK kp  O    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-* Long channel tied on, so the set and reset stacks win at every corner and no long gate loads O.
-XMPL Z   VGND kp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+XMNK Z   O    kn   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+* Limiter 0.42/2.0 um, gate on VPWR. It sits at the VGND end, so its long
+* channel never loads Z, and its length keeps the keeper weaker than the
+* three-high reset stack at every corner.
+XMNL kn  VPWR VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=2.0
+XMPK Z   O    kp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* Limiter 0.42/1.0 um, gate on VGND. It sits at the VPWR end, so its long
+* channel never loads Z, and its length keeps the keeper weaker than the
+* three-high set stack at every corner.
+XMPL kp  VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
 .ENDS
