@@ -13,5 +13,5 @@ XMP2 Z   a p1   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * output inverter
 XMN0 O   Z VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-XMP0 O   Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP0 O   Z VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 .ENDS

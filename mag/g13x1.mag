@@ -7,99 +7,104 @@ rect -38 380 498 854
 << pwell >>
 rect 28 -11 52 11
 << scnmos >>
-rect 83 70 113 154
-rect 169 70 199 154
-rect 255 70 285 154
-rect 341 70 371 154
+rect 80 70 110 154
+rect 175 70 205 154
+rect 259 70 289 154
+rect 343 70 373 154
 << scpmoshvt >>
-rect 83 650 113 734
-rect 169 650 199 734
-rect 255 650 285 734
-rect 341 650 371 734
+rect 80 566 110 734
+rect 175 650 205 734
+rect 259 650 289 734
+rect 343 650 373 734
 << ndiff >>
-rect 30 129 83 154
-rect 30 95 38 129
-rect 72 95 83 129
-rect 30 70 83 95
-rect 113 129 169 154
-rect 113 95 124 129
-rect 158 95 169 129
-rect 113 70 169 95
-rect 199 129 255 154
-rect 199 95 210 129
-rect 244 95 255 129
-rect 199 70 255 95
-rect 285 129 341 154
-rect 285 95 296 129
-rect 330 95 341 129
-rect 285 70 341 95
-rect 371 129 424 154
-rect 371 95 382 129
-rect 416 95 424 129
-rect 371 70 424 95
+rect 28 70 80 95
+rect 110 70 175 95
+rect 205 70 259 95
+rect 289 70 343 95
+rect 373 70 425 95
+rect 28 95 36 129
+rect 70 95 80 129
+rect 110 95 120 129
+rect 154 95 175 129
+rect 205 95 215 129
+rect 249 95 259 129
+rect 289 95 299 129
+rect 333 95 343 129
+rect 373 95 383 129
+rect 417 95 425 129
+rect 28 129 80 154
+rect 110 129 175 154
+rect 205 129 259 154
+rect 289 129 343 154
+rect 373 129 425 154
 << pdiff >>
-rect 30 709 83 734
-rect 30 675 38 709
-rect 72 675 83 709
-rect 30 650 83 675
-rect 113 709 169 734
-rect 113 675 124 709
-rect 158 675 169 709
-rect 113 650 169 675
-rect 199 650 255 734
-rect 285 650 341 734
-rect 371 709 424 734
-rect 371 675 382 709
-rect 416 675 424 709
-rect 371 650 424 675
+rect 28 566 80 591
+rect 110 566 160 650
+rect 28 591 36 625
+rect 70 591 80 625
+rect 28 625 80 675
+rect 110 650 175 675
+rect 205 650 259 734
+rect 289 650 343 734
+rect 373 650 425 675
+rect 28 675 36 709
+rect 70 675 80 709
+rect 110 675 120 709
+rect 154 675 175 709
+rect 373 675 383 709
+rect 417 675 425 709
+rect 28 709 80 734
+rect 110 709 175 734
+rect 373 709 425 734
 << ndiffc >>
-rect 38 95 72 129
-rect 124 95 158 129
-rect 210 95 244 129
-rect 296 95 330 129
-rect 382 95 416 129
+rect 36 95 70 129
+rect 120 95 154 129
+rect 215 95 249 129
+rect 299 95 333 129
+rect 383 95 417 129
 << pdiffc >>
-rect 38 675 72 709
-rect 124 675 158 709
-rect 382 675 416 709
+rect 36 591 70 625
+rect 36 675 70 709
+rect 120 675 154 709
+rect 383 675 417 709
 << poly >>
-rect 83 734 113 760
-rect 169 734 199 760
-rect 255 734 285 760
-rect 341 734 371 760
-rect 83 407 113 650
-rect 71 391 125 407
-rect 71 357 81 391
-rect 115 357 125 391
-rect 71 341 125 357
-rect 83 154 113 341
-rect 169 271 199 650
-rect 255 407 285 650
-rect 243 391 297 407
-rect 243 357 253 391
-rect 287 357 297 391
-rect 243 341 297 357
-rect 157 255 211 271
-rect 157 221 167 255
-rect 201 221 211 255
-rect 157 205 211 221
-rect 169 154 199 205
-rect 255 154 285 341
-rect 341 271 371 650
-rect 329 255 383 271
-rect 329 221 339 255
-rect 373 221 383 255
-rect 329 205 383 221
-rect 341 154 371 205
-rect 83 44 113 70
-rect 169 44 199 70
-rect 255 44 285 70
-rect 341 44 371 70
+rect 80 44 110 70
+rect 175 44 205 70
+rect 259 44 289 70
+rect 343 44 373 70
+rect 80 154 110 247
+rect 175 154 205 347
+rect 259 154 289 247
+rect 343 154 373 347
+rect 50 247 110 263
+rect 247 247 301 263
+rect 50 263 60 297
+rect 94 263 110 297
+rect 247 263 257 297
+rect 291 263 301 297
+rect 50 297 110 313
+rect 247 297 301 313
+rect 80 313 110 566
+rect 259 313 289 650
+rect 152 347 206 363
+rect 331 347 385 363
+rect 152 363 162 397
+rect 196 363 206 397
+rect 331 363 341 397
+rect 375 363 385 397
+rect 152 397 206 413
+rect 331 397 385 413
+rect 175 413 205 650
+rect 343 413 373 650
+rect 80 734 110 760
+rect 175 734 205 760
+rect 259 734 289 760
+rect 343 734 373 760
 << polycont >>
-rect 81 357 115 391
-rect 253 357 287 391
-rect 167 221 201 255
-rect 339 221 373 255
+rect 60 263 94 297
+rect 257 263 291 297
+rect 162 363 196 397
+rect 341 363 375 397
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -107,37 +112,20 @@ rect 155 799 213 833
 rect 247 799 305 833
 rect 339 799 397 833
 rect 431 799 460 833
-rect 38 709 72 725
-rect 38 654 72 675
-rect 124 709 158 799
-rect 124 659 158 675
-rect 382 709 416 725
-rect 38 610 72 620
-rect 382 654 416 675
-rect 382 620 388 654
-rect 382 610 416 620
-rect 124 391 158 493
-rect 65 357 81 391
-rect 115 357 158 391
-rect 237 357 253 391
-rect 287 357 339 391
-rect 121 221 167 255
-rect 201 221 217 255
-rect 305 221 339 255
-rect 373 221 389 255
-rect 29 146 38 180
-rect 29 129 72 146
-rect 29 95 38 129
-rect 29 79 72 95
-rect 124 129 158 145
-rect 124 17 158 95
-rect 210 129 244 146
-rect 382 146 388 180
-rect 210 79 244 95
-rect 296 129 330 145
-rect 296 17 330 95
-rect 382 129 416 146
-rect 382 79 416 95
+rect 120 659 154 799
+rect 36 575 70 725
+rect 383 481 417 725
+rect 44 447 417 481
+rect 44 213 110 447
+rect 162 347 247 413
+rect 257 247 339 313
+rect 341 347 431 413
+rect 44 179 417 213
+rect 215 79 249 179
+rect 383 79 417 179
+rect 29 79 70 145
+rect 120 17 154 145
+rect 299 17 333 145
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -150,12 +138,8 @@ rect 121 799 155 833
 rect 213 799 247 833
 rect 305 799 339 833
 rect 397 799 431 833
-rect 38 620 72 654
-rect 388 620 422 654
-rect 124 493 158 527
-rect 38 146 72 180
-rect 210 146 244 180
-rect 388 146 422 180
+rect 36 95 70 129
+rect 36 591 70 625
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -170,29 +154,7 @@ rect 247 799 305 833
 rect 339 799 397 833
 rect 431 799 460 833
 rect 0 768 460 799
-rect 32 654 78 666
-rect 32 620 38 654
-rect 72 620 78 654
-rect 32 180 78 620
-rect 382 654 428 666
-rect 382 620 388 654
-rect 422 620 428 654
-rect 382 539 428 620
-rect 118 527 428 539
-rect 118 493 124 527
-rect 158 493 428 527
-rect 118 481 428 493
-rect 32 146 38 180
-rect 72 146 78 180
-rect 32 134 78 146
-rect 204 180 250 481
-rect 204 146 210 180
-rect 244 146 250 180
-rect 204 134 250 146
-rect 382 180 428 481
-rect 382 146 388 180
-rect 422 146 428 180
-rect 382 134 428 146
+rect 30 83 76 637
 rect 0 17 460 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -202,11 +164,11 @@ rect 339 -17 397 17
 rect 431 -17 460 17
 rect 0 -48 460 -17
 << labels >>
-flabel locali s 237 357 339 391 0 FreeSans 200 0 0 0 a
+flabel locali s 305 289 339 323 0 FreeSans 200 0 0 0 a
 port 1 nsew signal input
-flabel locali s 121 221 217 255 0 FreeSans 200 0 0 0 b
+flabel locali s 213 357 247 391 0 FreeSans 200 0 0 0 b
 port 2 nsew signal input
-flabel locali s 305 221 389 255 0 FreeSans 200 0 0 0 c
+flabel locali s 397 357 431 391 0 FreeSans 200 0 0 0 c
 port 3 nsew signal input
 flabel metal1 s 0 -48 460 48 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment
@@ -216,7 +178,7 @@ flabel nwell s 31 810 51 827 0 FreeSans 200 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel metal1 s 0 768 460 864 0 FreeSans 200 0 0 0 VPWR
 port 7 nsew power bidirectional abutment
-flabel locali s 29 79 72 180 0 FreeSans 200 0 0 0 O
+flabel locali s 29 85 63 119 0 FreeSans 200 0 0 0 O
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 460 816
