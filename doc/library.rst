@@ -104,29 +104,40 @@ The C-elements hold their state with static weak feedback. A series NMOS
 stack of the inputs pulls the internal node Z low, a series PMOS stack pulls
 it high, and an output inverter drives O from Z. An inverter from O back to
 Z holds the state while the inputs disagree. Its two devices have the
-minimum length, and each is in series with a long-channel limiter whose gate
-is on a rail, so the keeper stays weaker than the stacks while O sees only
-two minimum gates. The first sizes are given below, in um.
+minimum length and connect to Z. Each is in series with a long-channel
+limiter at its rail end, whose gate is on the opposite rail, so the keeper
+stays weaker than the stacks while O sees only two minimum gates and no
+long channel hangs on Z. The sizes are given below, in um.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 22 22 20
+   :widths: 10 16 16 14 14 14 16
 
    * - Cell
      - Set stack (nfet)
      - Reset stack (pfet hvt)
+     - Output N, P
+     - Keeper N, P
      - NMOS limiter
      - PMOS limiter
    * - g22x1
      - 2 x 0.42/0.15
      - 2 x 0.84/0.15
-     - 0.42/1.5
+     - 0.42, 0.84
+     - 0.42, 0.42
+     - 0.42/1.78
      - 0.42/1.0
    * - g33x1
      - 3 x 0.42/0.15
      - 3 x 1.0/0.15
+     - 0.42, 0.84
+     - 0.42, 0.42
      - 0.42/2.0
      - 0.42/1.0
+
+Output and keeper devices have L 0.15. The g22x1 NMOS limiter is the longest
+that fits its nine sites. The OR gates g12x1 and g13x1 use the same output
+inverter, with a 0.84 um PMOS, after a NOR of 0.42/0.15 devices.
 
 The NMOS limiter opposes the PMOS reset stack, which is weakest at the sf
 corner, where the kit's nfet_01v8 is fast and its pfet_01v8_hvt slow. The
