@@ -9,60 +9,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
-# ------------------------------------------------------------------------------
-# Cells of the library, read from the sign-off configuration
-# ------------------------------------------------------------------------------
-
-# A cell joins the library in one place, the cells list of obthr12.toml.
-CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/obthr12.toml | tr -d '",')
-ifeq ($(strip $(CELLS)),)
-$(error no cells list in signoff/obthr12.toml)
-endif
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
-BUILT_LEF := $(CELLS:%=build/lef/%.lef)
-BUILT_GDS := $(CELLS:%=build/gds/%.gds)
-MAGIC_TCL := tcl/magic/common.tcl
-
-.PHONY: all lef gds views sizes check signoff pending test venv clean
-
-all: lef gds
-
-lef: $(BUILT_LEF)
-
-gds: $(BUILT_GDS)
-
-# ------------------------------------------------------------------------------
-# Magic views, one process a cell so that make -j runs them side by side
-# ------------------------------------------------------------------------------
-
-build/lef/%.lef: mag/%.mag tcl/magic/lef.tcl $(MAGIC_TCL)
-	@mkdir -p build/log
-	$(MAGIC) tcl/magic/lef.tcl mag build/lef $* > build/log/lef_$*.log 2>&1 \
-	    || { tail -20 build/log/lef_$*.log; exit 1; }
-
-build/gds/%.gds: mag/%.mag tcl/magic/gds.tcl $(MAGIC_TCL)
-	@mkdir -p build/log
-	$(MAGIC) tcl/magic/gds.tcl mag build/gds $* > build/log/gds_$*.log 2>&1 \
-	    || { tail -20 build/log/gds_$*.log; exit 1; }
-
-# Built views are copied into the committed folders only on request, so that
-# sign-off compares the committed files with fresh ones.
-views: lef
-	cp $(BUILT_LEF) lef/
-
-# ------------------------------------------------------------------------------
-
-# ------------------------------------------------------------------------------
-# Makefile   views, sign-off and tests of the obthr12 library
-# ==============================================================================
-
-SHELL    := /bin/bash
-PDK_ROOT ?= /opt/pdk
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-VENV     := build/venv
-PYTHON   := $(VENV)/bin/python
+export PDK_ROOT
 
 # ------------------------------------------------------------------------------
 # Cells of the library, read from the sign-off configuration
@@ -75,79 +22,112 @@ $(error no cells list in signoff/obthr12.toml)
 endif
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-BUILT_LEF := $(CELLS:%=build/lef/%.lef)
-BUILT_GDS := $(CELLS:%=build/gds/%.gds)
-MAGIC_TCL := tcl/magic/common.tcl
+CORNERS_CI    := tt ss
+CORNERS_OTHER := ff sf fs
+LIBERTY_tt    := obthr12__tt_025C_1v80
+LIBERTY_ss    := obthr12__ss_100C_1v60
+LIBERTY_ff    := obthr12__ff_n40C_1v95
+LIBERTY_sf    := obthr12__sf_025C_1v80
+LIBERTY_fs    := obthr12__fs_025C_1v80
 
-.PHONY: all lef gds views sizes check signoff pending test venv clean
-
-all: lef gds
-
-lef: $(BUILT_LEF)
-
-gds: $(BUILT_GDS)
-
-# ------------------------------------------------------------------------------
-# Magic views, one process a cell so that make -j runs them side by side
-# ------------------------------------------------------------------------------
-
-build/lef/%.lef: mag/%.mag tcl/magic/lef.tcl $(MAGIC_TCL)
-	@mkdir -p build/log
-	$(MAGIC) tcl/magic/lef.tcl mag build/lef $* > build/log/lef_$*.log 2>&1 \
-	    || { tail -20 build/log/lef_$*.log; exit 1; }
-
-build/gds/%.gds: mag/%.mag tcl/magic/gds.tcl $(MAGIC_TCL)
-	@mkdir -p build/log
-	$(MAGIC) tcl/magic/gds.tcl mag build/gds $* > build/log/gds_$*.log 2>&1 \
-	    || { tail -20 build/log/gds_$*.log; exit 1; }
-
-# Built views are copied into the committed folders only on request, so that
-# sign-off compares the committed files with fresh ones.
-views: lef
-	cp $(BUILT_LEF) lef/
-
-# ------------------------------------------------------------------------------
-<<<<<<< HEAD
-# Benches generated from the cell table
-# ------------------------------------------------------------------------------
-
+BUILT_LEF     := $(CELLS:%=build/lef/%.lef)
+BUILT_GDS     := $(CELLS:%=build/gds/%.gds)
+BUILT_LIB     := $(foreach corner,$(CORNERS_CI),build/lib/$(LIBERTY_$(corner)).lib)
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp
+EXTRACTED     := build/extracted/cells.stamp
+TT_LIBERTY    := build/lib/$(LIBERTY_tt).lib
 
-.PHONY: benches bench-views
+MAGIC_TCL    := tcl/magic/common.tcl
+SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl tcl/cells.tcl
+CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
+VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
-all: benches
+.PHONY: all lef gds extract lib verilog benches views corners sizes
+.PHONY: check signoff pending test venv clean
+
+all: lef gds lib verilog benches
+
+lef: $(BUILT_LEF)
+
+gds: $(BUILT_GDS)
+
+extract: $(EXTRACTED)
+
+lib: $(BUILT_LIB)
+
+verilog: $(BUILT_VERILOG)
 
 benches: $(BUILT_BENCHES)
 
-build/benches/%.sp: tcl/bench/decks.tcl tcl/cells.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
-	tclsh tcl/bench/decks.tcl $* $@ $(CELLS)
-
-views: bench-views
-
-bench-views: benches
-	@mkdir -p benches
-	cp $(BUILT_BENCHES) benches/
-=======
-# Verilog models from the cell table and the tt Liberty
+# ------------------------------------------------------------------------------
+# Magic views, one process a cell so that make -j runs them side by side
 # ------------------------------------------------------------------------------
 
-# Not in all yet, because nothing writes the tt Liberty so far.
-TT_LIBERTY    := build/lib/obthr12__tt_025C_1v80.lib
-BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
-VERILOG_TCL   := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
+build/lef/%.lef: mag/%.mag tcl/magic/lef.tcl $(MAGIC_TCL)
+	@mkdir -p build/log
+	$(MAGIC) tcl/magic/lef.tcl mag build/lef $* > build/log/lef_$*.log 2>&1 \
+	    || { tail -20 build/log/lef_$*.log; exit 1; }
 
-.PHONY: verilog verilog-views
+build/gds/%.gds: mag/%.mag tcl/magic/gds.tcl $(MAGIC_TCL)
+	@mkdir -p build/log
+	$(MAGIC) tcl/magic/gds.tcl mag build/gds $* > build/log/gds_$*.log 2>&1 \
+	    || { tail -20 build/log/gds_$*.log; exit 1; }
 
-verilog: $(BUILT_VERILOG)
+# ------------------------------------------------------------------------------
+# Netlists from signoff extract, which characterisation must use
+# ------------------------------------------------------------------------------
+
+# One call for every cell, because side-by-side calls share signoff's
+# work folder.
+$(EXTRACTED): $(CELLS:%=mag/%.mag) $(CELLS:%=cdl/%.cdl) signoff/obthr12.toml
+	@mkdir -p build/log
+	signoff extract signoff/obthr12.toml $(CELLS) > build/log/extract.log 2>&1 \
+	    || { tail -20 build/log/extract.log; exit 1; }
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Liberty, one ngspice process a corner
+# ------------------------------------------------------------------------------
+
+# The run and the Liberty are apart, so a change to the Liberty writer does
+# not simulate again.
+build/char/%/ngspice.log: $(EXTRACTED) $(SIMULATE_TCL)
+	tclsh tcl/char/characterise.tcl simulate $* build/char/$* build/extracted $(CELLS)
+
+.SECONDEXPANSION:
+build/lib/obthr12__%.lib: build/char/$$(firstword $$(subst _, ,$$*))/ngspice.log $(BUILT_LEF) $(CHAR_TCL)
+	tclsh tcl/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) \
+	    build/char/$(firstword $(subst _, ,$*)) build/lef $@ $(CELLS)
+
+corners: $(foreach corner,$(CORNERS_OTHER),build/lib/$(LIBERTY_$(corner)).lib)
+
+# ------------------------------------------------------------------------------
+# Verilog models from the cell table and the tt Liberty
+# ------------------------------------------------------------------------------
 
 build/verilog/%.v: $(TT_LIBERTY) $(VERILOG_TCL)
 	tclsh tcl/views/verilog.tcl $(TT_LIBERTY) build/verilog $*
 
-views: verilog-views
+# ------------------------------------------------------------------------------
+# Benches generated from the cell table
+# ------------------------------------------------------------------------------
 
-verilog-views: verilog
-	@mkdir -p verilog
+build/benches/%.sp: tcl/bench/decks.tcl tcl/cells.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
+	tclsh tcl/bench/decks.tcl $* $@ $(CELLS)
+
+# ------------------------------------------------------------------------------
+# Committed views
+# ------------------------------------------------------------------------------
+
+# Built views are copied into the committed folders only on request, so that
+# sign-off compares the committed files with fresh ones.
+views: all
+	@mkdir -p lef lib verilog benches
+	cp $(BUILT_LEF) lef/
+	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) verilog/
+	cp $(BUILT_BENCHES) benches/
 
 # ------------------------------------------------------------------------------
 # Device sizes at five corners

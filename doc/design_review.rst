@@ -93,9 +93,8 @@ list.
        and 0.42/2.0 um and 0.42/1.0 um in g33x1. Site targets are set again
        after sizing.
      - ``benches/flip.sp`` and ``benches/hold.sp`` (step 2), energy rows of
-       ``benches/dnd.sp`` (step 6). The step 1 sizes come from a
-       schematic-level ngspice study, not kept in the project, in which they
-       flipped in under 1.2 ns at all five corners.
+       ``benches/dnd.sp`` (step 6). Step 2 moved the limiters to the rail
+       ends (S1) and drew the g22x1 NMOS limiter 0.42/1.78 um.
    * - R7
      - high
      - The stage budgets added up to 64 min on 8 cores, over the 60 min
@@ -143,7 +142,10 @@ list.
      - Each hold state lasts 100 us, in which a node with no keeper drifts
        well past 10 % at ss and 100 C. A keeper-removed fault shows that the
        bench detects the loss.
-     - ``benches/hold.sp`` and the keeper-removed fault (step 2)
+     - ``benches/hold.sp`` (step 2). The keeper-removed fault is not
+       caught: with the keeper cut from Z, O held 0.992 of its rail or
+       better at tt and ss for 100 us. It is listed as a miss in
+       ``signoff/pending`` and ``tests/test_benches.py``.
    * - R12
      - high
      - The planned feedback-cut patch left the keeper gate on a net of its
@@ -152,7 +154,8 @@ list.
        naming hold1 was not caught.
      - The cut keeper gate is tied to VGND, which fails hold1 at tt and ss.
        Each row that a fault fails is its own ``[[fault]]`` entry.
-     - Circuit fault on ``g22x1_hold1`` (step 2). The layout cut,
+     - ``[[fault]]`` entry ``g22x1_feedback_cut_circuit`` on
+       ``g22x1_hold1`` (step 2). The layout cut,
        ``tests/faults/g22x1_feedback_cut_layout.patch``, is judged by lvs
        from step 1.
    * - R13
@@ -175,7 +178,37 @@ list.
      - Row ``template:nmos_min_width`` in ``signoff/pending`` and the size
        test (step 1)
 
-3 Checked and found sound
+3 Found during the work
+======================
+
+The findings below were made while the steps were built, each with the run
+that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - The step 1 keeper had its long limiter between Z and the keeper
+       device, so the limiter's inverted channel loaded Z. The extracted
+       g22x1 drew 73 fJ a DATA-NULL-DATA cycle at tt with 5 fF, against
+       56 fJ for the kit's maj3_1 with feedback, and longer limiters made it
+       worse (117 fJ at 8 and 6 um).
+     - Each limiter sits at its rail end, so its channel stays at the rail.
+       The same netlist then drew 56 fJ. The output PMOS of all four central
+       cells grew to 0.84 um, which brought the 20 fF rise delay of g12x1
+       and g13x1 from about 1.9 to 1.1 times the kit's or2_1 and or3_1.
+     - ``benches/flip.sp`` at five corners (step 2), energy rows of
+       ``benches/dnd.sp`` (step 6). The runs edited the extracted netlist
+       by hand and are not kept in the project.
+
+4 Checked and found sound
 =========================
 
 The following parts of the architecture were worked through and need no

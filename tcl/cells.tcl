@@ -571,3 +571,138 @@ proc cells::require_hold_state {cell vector} {
 }
 
 cells::read_table $cells::table
+
+# ==============================================================================
+# Arcs, quiet edges and leakage states
+# ==============================================================================
+
+# Output after a vector is applied with the output at prior
+proc cells::next_output {cell vector prior} {
+    set value [evaluate $cell $vector]
+    if {$value eq "hold"} {
+        return $prior
+    }
+    return $value
+}
+
+proc cells::with_pin {cell vector pin bit} {
+    set index [lsearch -exact [inputs $cell] $pin]
+    if {$index < 0} {
+        error "$cell has no input '$pin'"
+    }
+    string replace $vector $index $index $bit
+}
+
+# One record per input edge that moves the output, for every side state in
+# which that input arrives last. The prior output is the one the hold state
+# keeps, so a hysteresis cell's arc starts from the opposite rail.
+proc cells::arcs {cell} {
+    if {[kind $cell] ni {threshold inverter buffer}} {
+        return {}
+    }
+    set result {}
+    foreach pin [inputs $cell] {
+        foreach edge {rise fall} {
+            set before_bit [expr {$edge eq "rise" ? 0 : 1}]
+            foreach vector [vectors $cell] {
+                if {[string index $vector [lsearch -exact [inputs $cell] $pin]] != $before_bit} {
+                    continue
+                }
+                set after_vector [with_pin $cell $vector $pin [expr {1 - $before_bit}]]
+                foreach prior {0 1} {
+                    if {[evaluate $cell $vector] ne "hold" && $prior != [next_output $cell $vector 0]} {
+                        continue
+                    }
+                    set before [next_output $cell $vector $prior]
+                    set after  [next_output $cell $after_vector $before]
+                    if {$before == $after} {
+                        continue
+                    }
+                    lappend result [dict create \
+                        pin           $pin \
+                        edge          $edge \
+                        output_edge   [expr {$after ? "rise" : "fall"}] \
+                        side          [side_pins $cell $vector $pin] \
+                        before        $before \
+                        vector_before $vector \
+                        vector_after  $after_vector]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# Side inputs of a vector as pin and bit pairs, the moving pin left out
+proc cells::side_pins {cell vector pin} {
+    set result {}
+    foreach name [inputs $cell] bit [split $vector ""] {
+        if {$name ne $pin} {
+            lappend result $name $bit
+        }
+    }
+    return $result
+}
+
+# One input edge per pin and direction that leaves the output still, the
+# first in counting order with the output low before, else high.
+proc cells::quiet_edges {cell} {
+    if {[kind $cell] ni {threshold inverter buffer}} {
+        return {}
+    }
+    set result {}
+    foreach pin [inputs $cell] {
+        foreach edge {rise fall} {
+            set before_bit [expr {$edge eq "rise" ? 0 : 1}]
+            set found ""
+            foreach prior {0 1} {
+                foreach vector [vectors $cell] {
+                    if {[string index $vector [lsearch -exact [inputs $cell] $pin]] != $before_bit} {
+                        continue
+                    }
+                    if {[evaluate $cell $vector] ne "hold" && $prior != [next_output $cell $vector 0]} {
+                        continue
+                    }
+                    set after_vector [with_pin $cell $vector $pin [expr {1 - $before_bit}]]
+                    set before [next_output $cell $vector $prior]
+                    if {[next_output $cell $after_vector $before] != $before} {
+                        continue
+                    }
+                    set found [dict create \
+                        pin           $pin \
+                        edge          $edge \
+                        side          [side_pins $cell $vector $pin] \
+                        before        $before \
+                        vector_before $vector \
+                        vector_after  $after_vector]
+                    break
+                }
+                if {$found ne ""} {
+                    break
+                }
+            }
+            if {$found ne ""} {
+                lappend result $found
+            }
+        }
+    }
+    return $result
+}
+
+# Vector and output pairs of every static state, both outputs of a hold
+# state included
+proc cells::leakage_states {cell} {
+    if {[kind $cell] ni {threshold inverter buffer}} {
+        return {}
+    }
+    set result {}
+    foreach vector [vectors $cell] {
+        set value [evaluate $cell $vector]
+        if {$value eq "hold"} {
+            lappend result [list $vector 0] [list $vector 1]
+        } else {
+            lappend result [list $vector $value]
+        }
+    }
+    return $result
+}

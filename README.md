@@ -6,7 +6,7 @@ Every view is rebuilt from two hand-made sources per cell, the Magic layout in `
 
 ## 1. Status
 
-The template and the central four cells are drawn, with the tap and the fillers. The table below lists each cell as it stands, with the areas that `signoff run` reports (figure `CELL.area_um2`).
+The template and the central four cells are drawn, with the tap and the fillers, and the four are characterised at tt and ss. The table below lists each cell as it stands, with the areas that `signoff run` reports (figure `CELL.area_um2`).
 
 | Cell | Function | Sites | Area (um2) | Devices |
 |---|---|---|---|---|
@@ -17,7 +17,7 @@ The template and the central four cells are drawn, with the tap and the fillers.
 | tap | n-well to VPWR, p-well to VGND | 1 | 1.877 | 0 |
 | fill1, fill2 | rails and wells | 1, 2 | 1.877, 3.754 | 0 |
 
-The template and the cells are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
+The template, the cells and their characterisation are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
 ## 2. Commands
 
@@ -25,10 +25,10 @@ The library has two commands, both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view under `build/` (GDS and LEF from Magic) and the hold and flip benches |
+| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog, and the hold and flip benches |
 | `make check` | builds, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the tests (pytest) |
 
-`make views` copies freshly built LEF into `lef/` and the generated benches into `benches/`, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
+`make views` copies the freshly built LEF, Liberty, Verilog and benches into `lef/`, `lib/`, `verilog/` and `benches/`. `make corners` characterises ff, sf and fs into `build/lib/` only, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
 
 ## 3. Tools
 
