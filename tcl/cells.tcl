@@ -593,41 +593,50 @@ proc cells::with_pin {cell vector pin bit} {
     string replace $vector $index $index $bit
 }
 
-# One record per input edge that moves the output, for every side state in
-# which that input arrives last. The prior output is the one the hold state
-# keeps, so a hysteresis cell's arc starts from the opposite rail.
-proc cells::arcs {cell} {
+# Every edge of every input from every reachable state, in input, edge and
+# counting order. A hold state is reachable with either output, any other
+# vector only with its own.
+proc cells::input_edges {cell} {
     if {[kind $cell] ni {threshold inverter buffer}} {
         return {}
     }
     set result {}
     foreach pin [inputs $cell] {
+        set index [lsearch -exact [inputs $cell] $pin]
         foreach edge {rise fall} {
             set before_bit [expr {$edge eq "rise" ? 0 : 1}]
             foreach vector [vectors $cell] {
-                if {[string index $vector [lsearch -exact [inputs $cell] $pin]] != $before_bit} {
+                if {[string index $vector $index] != $before_bit} {
                     continue
                 }
                 set after_vector [with_pin $cell $vector $pin [expr {1 - $before_bit}]]
-                foreach prior {0 1} {
-                    if {[evaluate $cell $vector] ne "hold" && $prior != [next_output $cell $vector 0]} {
-                        continue
-                    }
-                    set before [next_output $cell $vector $prior]
-                    set after  [next_output $cell $after_vector $before]
-                    if {$before == $after} {
-                        continue
-                    }
+                set priors [expr {[evaluate $cell $vector] eq "hold" ? {0 1} : [next_output $cell $vector 0]}]
+                foreach before $priors {
                     lappend result [dict create \
                         pin           $pin \
                         edge          $edge \
-                        output_edge   [expr {$after ? "rise" : "fall"}] \
                         side          [side_pins $cell $vector $pin] \
                         before        $before \
+                        after         [next_output $cell $after_vector $before] \
                         vector_before $vector \
                         vector_after  $after_vector]
                 }
             }
+        }
+    }
+    return $result
+}
+
+# One record per input edge that moves the output, for every side state in
+# which that input arrives last. The prior output is the one the hold state
+# keeps, so a hysteresis cell's arc starts from the opposite rail.
+proc cells::arcs {cell} {
+    set result {}
+    foreach record [input_edges $cell] {
+        set after [dict get $record after]
+        if {$after != [dict get $record before]} {
+            dict set record output_edge [expr {$after ? "rise" : "fall"}]
+            lappend result [dict remove $record after]
         }
     }
     return $result
@@ -647,42 +656,21 @@ proc cells::side_pins {cell vector pin} {
 # One input edge per pin and direction that leaves the output still, the
 # first in counting order with the output low before, else high.
 proc cells::quiet_edges {cell} {
-    if {[kind $cell] ni {threshold inverter buffer}} {
-        return {}
+    set chosen {}
+    foreach before {0 1} {
+        foreach record [input_edges $cell] {
+            set key "[dict get $record pin] [dict get $record edge]"
+            if {[dict get $record before] == $before && [dict get $record after] == $before
+                    && ![dict exists $chosen $key]} {
+                dict set chosen $key [dict remove $record after]
+            }
+        }
     }
     set result {}
     foreach pin [inputs $cell] {
         foreach edge {rise fall} {
-            set before_bit [expr {$edge eq "rise" ? 0 : 1}]
-            set found ""
-            foreach prior {0 1} {
-                foreach vector [vectors $cell] {
-                    if {[string index $vector [lsearch -exact [inputs $cell] $pin]] != $before_bit} {
-                        continue
-                    }
-                    if {[evaluate $cell $vector] ne "hold" && $prior != [next_output $cell $vector 0]} {
-                        continue
-                    }
-                    set after_vector [with_pin $cell $vector $pin [expr {1 - $before_bit}]]
-                    set before [next_output $cell $vector $prior]
-                    if {[next_output $cell $after_vector $before] != $before} {
-                        continue
-                    }
-                    set found [dict create \
-                        pin           $pin \
-                        edge          $edge \
-                        side          [side_pins $cell $vector $pin] \
-                        before        $before \
-                        vector_before $vector \
-                        vector_after  $after_vector]
-                    break
-                }
-                if {$found ne ""} {
-                    break
-                }
-            }
-            if {$found ne ""} {
-                lappend result $found
+            if {[dict exists $chosen "$pin $edge"]} {
+                lappend result [dict get $chosen "$pin $edge"]
             }
         }
     }

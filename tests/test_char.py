@@ -287,3 +287,54 @@ def test_liberty_delay_against_direct_ngspice(tmp_path):
     assert abs(rise - fall) > 0.2 * min(rise, fall)
     assert table["cell_rise"][2] == pytest.approx(rise, rel=0.05)
     assert table["cell_fall"][2] == pytest.approx(fall, rel=0.05)
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+def characterise(*arguments, env=None):
+    return subprocess.run(["tclsh", str(ROOT / "tcl/char/characterise.tcl"), *arguments],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120, env=env)
+
+
+@pytest.mark.parametrize("arguments,message", [
+    (("simulate", "nokit", "RUN", "build/extracted", "g22x1"), "unknown corner 'nokit'"),
+    (("simulate", "tt", "RUN", "build/extracted", "g99x1"), "unknown cell 'g99x1'"),
+    (("simulate", "tt", "RUN", "build/extracted", "tap", "fill1"), "no logic cell"),
+    (("measure", "tt", "RUN", "build/extracted", "g22x1"), "unknown stage 'measure'"),
+    (("liberty", "tt", "RUN", "build/lef", "OUT.lib"), "expected at least 6 arguments"),
+])
+def test_command_line_refused(arguments, message, tmp_path):
+    arguments = [str(tmp_path / word) if word in ("RUN", "OUT.lib") else word
+                 for word in arguments]
+    result = characterise(*arguments)
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+def test_simulate_without_kit_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = characterise("simulate", "tt", str(tmp_path / "run"), "build/extracted", "g12x1",
+                          env=env)
+    assert result.returncode == 2
+    assert "PDK_ROOT is not set" in result.stderr
+
+
+def test_liberty_without_log_fails(tmp_path):
+    result = characterise("liberty", "tt", str(tmp_path / "run"), "build/lef",
+                          str(tmp_path / "out.lib"), "g12x1")
+    assert result.returncode == 1
+    assert "no ngspice log" in result.stderr
+    assert not (tmp_path / "out.lib").exists()
+
+
+def test_liberty_from_garbled_log_fails(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "ngspice.log").write_text(GOOD_LOG)
+    result = characterise("liberty", "tt", str(run), "build/lef", str(tmp_path / "out.lib"),
+                          "g12x1")
+    assert result.returncode == 1
+    assert "missing measurement" in result.stderr
+    assert not (tmp_path / "out.lib").exists()
