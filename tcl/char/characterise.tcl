@@ -77,13 +77,8 @@ set log [file join $rundir ngspice.log]
 # ------------------------------------------------------------------------------
 
 proc simulate {corner logic rundir extracted log} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        usage "PDK_ROOT is not set"
-    }
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $models]} {
-        usage "cannot read $models"
+    if {[catch {setup::models} models]} {
+        usage $models
     }
     if {[auto_execok ngspice] eq ""} {
         usage "ngspice is not on PATH"

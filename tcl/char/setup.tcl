@@ -76,6 +76,20 @@ proc setup::corner_names {} {
     return $names
 }
 
+# The kit's combined models, which load several times faster than
+# libs.tech/ngspice
+proc setup::models {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    return $path
+}
+
 proc setup::geometric {first last count} {
     set result {}
     for {set i 0} {$i < $count} {incr i} {

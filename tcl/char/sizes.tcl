@@ -2,16 +2,15 @@
 # sizes.tcl   operating point of every CDL device size
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
 # ------------------------------------------------------------------------------
-# Corners
+# Corners, as the characteriser has them
 # ------------------------------------------------------------------------------
 
-set corners {
-    tt  1.80   25
-    ss  1.60  100
-    ff  1.95  -40
-    sf  1.80   25
-    fs  1.80   25
+set corners {}
+foreach {name process supply temperature suffix} $setup::corners {
+    lappend corners $name [format %.2f $supply] $temperature
 }
 
 # ------------------------------------------------------------------------------
@@ -406,12 +405,8 @@ if {[dict size $sizes] == 0} {
 }
 
 # kit and simulator
-if {![info exists env(PDK_ROOT)]} {
-    usage_error "PDK_ROOT is not set"
-}
-set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $library]} {
-    usage_error "cannot read $library"
+if {[catch {setup::models} library]} {
+    usage_error $library
 }
 if {[auto_execok ngspice] eq ""} {
     usage_error "ngspice is not on PATH"
