@@ -4,22 +4,36 @@
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
 export PDK_ROOT
 
+# A recipe that fails must leave no target that a later make takes as done.
+.DELETE_ON_ERROR:
+
 # ------------------------------------------------------------------------------
-# Cells of the library, read from the sign-off configuration
+# Kit and cells, checked before anything is built
 # ------------------------------------------------------------------------------
 
 # A cell joins the library in one place, the cells list of obthr12.toml.
-CELLS   := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' signoff/obthr12.toml | tr -d '",')
-ifeq ($(strip $(CELLS)),)
-$(error no cells list in signoff/obthr12.toml)
+CELLS := $(shell tclsh tcl/config.tcl cells signoff/obthr12.toml)
+ifneq ($(.SHELLSTATUS),0)
+$(error cannot read the cells list of signoff/obthr12.toml)
 endif
+
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
+$(error no sky130A kit in PDK_ROOT=$(PDK_ROOT): $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc is missing)
+endif
+endif
+
+MISSING := $(filter-out $(wildcard $(CELLS:%=mag/%.mag) $(CELLS:%=cdl/%.cdl)), \
+                        $(CELLS:%=mag/%.mag) $(CELLS:%=cdl/%.cdl))
+ifneq ($(MISSING),)
+$(error missing source of a cell in signoff/obthr12.toml: $(MISSING))
+endif
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CORNERS_CI    := tt ss
@@ -38,7 +52,7 @@ BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp
 EXTRACTED     := build/extracted/cells.stamp
 TT_LIBERTY    := build/lib/$(LIBERTY_tt).lib
 
-MAGIC_TCL    := tcl/magic/common.tcl
+MAGIC_TCL    := tcl/magic/common.tcl tcl/magic/view.tcl
 SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl tcl/cells.tcl
 CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
@@ -65,14 +79,10 @@ benches: $(BUILT_BENCHES)
 # ------------------------------------------------------------------------------
 
 build/lef/%.lef: mag/%.mag tcl/magic/lef.tcl $(MAGIC_TCL)
-	@mkdir -p build/log
-	$(MAGIC) tcl/magic/lef.tcl mag build/lef $* > build/log/lef_$*.log 2>&1 \
-	    || { tail -20 build/log/lef_$*.log; exit 1; }
+	tclsh tcl/magic/view.tcl lef mag build/lef build/log/lef_$*.log $*
 
 build/gds/%.gds: mag/%.mag tcl/magic/gds.tcl $(MAGIC_TCL)
-	@mkdir -p build/log
-	$(MAGIC) tcl/magic/gds.tcl mag build/gds $* > build/log/gds_$*.log 2>&1 \
-	    || { tail -20 build/log/gds_$*.log; exit 1; }
+	tclsh tcl/magic/view.tcl gds mag build/gds build/log/gds_$*.log $*
 
 # ------------------------------------------------------------------------------
 # Netlists from signoff extract, which characterisation must use

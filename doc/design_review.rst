@@ -17,8 +17,9 @@ starts.
 ==========
 
 The findings, their failing cases and where each is covered are listed in
-the table below. P1 was found while the architecture was written and is
-kept here with the rest. A covering test that belongs to a later step stands
+the table below. R14 to R18 come from a second review, of the plan as
+changed after step 1. P1 was found while the architecture was written and
+is kept here with the rest. A covering test that belongs to a later step stands
 as a row in ``signoff/pending`` until that step adds it, and CI prints the
 list.
 
@@ -168,6 +169,63 @@ list.
        gate is refused, with a test.
      - ``benches/hold.sp`` and its vector test for the central cells
        (step 2), for g23x1 and g24w2x1 in step 5
+   * - R14
+     - high
+     - The comparator of the first plan was not delay-insensitive. y_1 =
+       C3(x0_0, x1_0, x2_0) reached no output but eq_1, so a y_1 slow to
+       reset after DATA x = 0001 and NULL stayed 1, and the next DATA x =
+       1000 with x3 first gave eq_1 = 1 for a differing pair and then eq_1
+       and eq_0 together. An event simulation with random gate delays
+       failed 237 of 300 seeds.
+     - y gets its own validity vy = g12(y_0, y_1), which done acknowledges.
+       done is C(C3(v0, v1, v2), C3(v3, vy, veq)) in step 3 and C3(t01,
+       t23, C(vy, veq)) in step 5. The same simulation passed 300 of 300
+       seeds.
+     - Icarus run of the comparator with every internal net low when done
+       falls (step 3), the robust-path checker on the comparator with the
+       tree without vy as a case that must fail (step 8)
+   * - R15
+     - high
+     - A checker that classifies blocks from the nine static input codes
+       cannot hold a C-element's state. With the hold taken as 0 every
+       robust block falls while an input is valid, and with it unknown
+       every block rises while an input is NULL, so all three blocks of the
+       delay-run XOR came out eager.
+     - Blocks are classified by a walk over every arrival and departure
+       order that carries each C-element's state.
+     - The checker passes the delay-run XOR (step 8)
+   * - R16
+     - medium
+     - An eager block alone has no robust path, and the comparator's
+       completion tree is no dual-rail block, so a checker run on each
+       block netlist would fail CI with nothing wrong.
+     - The checker runs on networks. Instance names carry the block tag
+       (``u_TAG_NET``), and the tag ``done`` marks the completion detector,
+       whose output counts as a primary output.
+     - Tags written by blif2v (step 3), the checker (step 8)
+   * - R17
+     - medium
+     - Magic loaded a .mag with a format error, wrote a LEF anyway and
+       exited 0. A recipe that fails after writing its target leaves a file
+       that the next make takes as up to date and ``make views`` copies
+       into lef/.
+     - Each generator checks its tool's log and renames its view into
+       place only on success. The Makefile sets ``.DELETE_ON_ERROR``,
+       exports PDK_ROOT and stops when ``$PDK_ROOT/sky130A``, a layout or a
+       schematic of a listed cell is missing. The cell list is read by
+       ``tcl/config.tcl``.
+     - ``tests/test_build.py`` (truncated layout, wrong and unset
+       PDK_ROOT, forms of the cell list, missing layout, unknown device
+       model), ``tests/test_config.py``, the hint and kit cases of
+       ``tests/test_template.py``
+   * - R18
+     - low
+     - Two sections of the architecture gave different energies for the
+       same cells (g12x1 25 against 32.6 fJ), one from a schematic-level
+       planning study and one from extracted netlists.
+     - One table of measured figures with its set-up, in architecture
+       section 2.3.
+     - None needed
    * - P1
      - high
      - The specification starts NMOS widths at 0.36 um, but the kit's

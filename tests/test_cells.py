@@ -376,6 +376,12 @@ GARBLED = {
     "duplicate_cell": (
         "g13x1", "g12x1 threshold 1 {a 1 b 1} no {a b} O - 1",
         r"g12x1: duplicate cell"),
+    "tap_with_pin": (
+        "tap", "tap tap - - no - Y sky130_fd_sc_hd__tapvpwrvgnd_1 -",
+        r"tap: a tap cell has no signal pins"),
+    "fill_with_pin": (
+        "fill2", "fill2 fill - - no a - sky130_fd_sc_hd__fill_2 -",
+        r"fill2: a fill cell has no signal pins"),
     "short_row": (
         "invx1", "invx1 inverter - - no a O -",
         r"expected 9 fields"),
@@ -384,7 +390,8 @@ GARBLED = {
 
 def garbled_copy(tmp_path, cell, row):
     text = CELLS_TCL.read_text()
-    pattern = re.compile(rf"^([ \t]*){re.escape(cell)}[ \t].*$", re.MULTILINE)
+    # a row, not the "tap - fill {" arm of the kind switch
+    pattern = re.compile(rf"^([ \t]*){re.escape(cell)}[ \t].*[^{{\s][ \t]*$", re.MULTILINE)
     copy, count = pattern.subn(lambda match: match.group(1) + row, text)
     assert count == 1, f"row of {cell} not found once in cells.tcl"
     path = tmp_path / "cells.tcl"

@@ -52,6 +52,30 @@ def test_inverter_passes(tmp_path):
         assert len(re.findall(r"^size_ok ", log, re.MULTILINE)) == 2
 
 
+# Each corner's deck and run carry its own temperature and supply, because
+# a lost .temp line leaves every corner at ngspice's 27 C without an error.
+CORNER_CONDITIONS = {
+    "tt": ("25", "1.80"),
+    "ss": ("100", "1.60"),
+    "ff": ("-40", "1.95"),
+    "sf": ("25", "1.80"),
+    "fs": ("25", "1.80"),
+}
+
+
+def test_deck_carries_corner_conditions(tmp_path):
+    result = run_sizes(tmp_path / "sizes", CASES / "sizes_inverter.cdl")
+    assert result.returncode == 0, result.stdout + result.stderr
+    for corner, (temperature, supply) in CORNER_CONDITIONS.items():
+        deck = (tmp_path / "sizes" / corner / "sizes.sp").read_text()
+        assert re.findall(r"^\.temp (\S+)$", deck, re.MULTILINE) == [temperature]
+        assert re.findall(r"^\.lib \S+ (\S+)$", deck, re.MULTILINE) == [corner]
+        assert re.findall(r"^vdd vdd 0 (\S+)$", deck, re.MULTILINE) == [supply]
+        log = (tmp_path / "sizes" / corner / "ngspice.log").read_text()
+        runs = re.findall(r"Doing analysis at TEMP = (\S+)", log)
+        assert runs and all(float(value) == float(temperature) for value in runs), runs
+
+
 def test_nfet_below_smallest_bin_fails(tmp_path):
     result = run_sizes(tmp_path / "sizes", CASES / "sizes_nfet_w036.cdl")
     assert result.returncode != 0

@@ -5,19 +5,19 @@
 import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+KIT_ENV = {**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
 
 
 def drawn_cells():
-    with open(ROOT / "signoff/obthr12.toml", "rb") as handle:
-        return tomllib.load(handle)["library"]["cells"]
+    result = subprocess.run(["tclsh", "tcl/config.tcl", "cells", "signoff/obthr12.toml"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60, check=True)
+    return result.stdout.split()
 
 
 def run_template(magdir, lefdir, *cells):
@@ -112,25 +112,68 @@ def test_missing_files_fail(tmp_path):
 # Magic view scripts
 # ------------------------------------------------------------------------------
 
-def run_magic(script, magdir, outdir, *cells):
+def run_view(view, magdir, outdir, *cells, env=None):
     return subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC),
-         str(ROOT / "tcl/magic" / script), str(magdir), str(outdir), *cells],
-        capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+        ["tclsh", str(ROOT / "tcl/magic/view.tcl"), view, str(magdir), str(outdir),
+         str(outdir / f"{view}.log"), *cells],
+        capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL,
+        env=env or KIT_ENV)
 
 
-@pytest.mark.parametrize("script, suffix", [("lef.tcl", ".lef"), ("gds.tcl", ".gds")])
-def test_magic_writes_view(tmp_path, script, suffix):
+def leftovers(outdir):
+    return [path.name for path in outdir.iterdir() if path.name.endswith(".tmp")]
+
+
+@pytest.mark.parametrize("view", ["lef", "gds"])
+def test_magic_writes_view(tmp_path, view):
     magdir, _ = case_copy(tmp_path)
-    result = run_magic(script, magdir, tmp_path / "out", "template_cell")
+    result = run_view(view, magdir, tmp_path / "out", "template_cell")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert (tmp_path / "out" / ("template_cell" + suffix)).stat().st_size > 0
+    assert (tmp_path / "out" / f"template_cell.{view}").stat().st_size > 0
+    assert leftovers(tmp_path / "out") == []
 
 
-@pytest.mark.parametrize("script", ["lef.tcl", "gds.tcl"])
-def test_magic_refuses_missing_layout(tmp_path, script):
+@pytest.mark.parametrize("view", ["lef", "gds"])
+def test_magic_refuses_missing_layout(tmp_path, view):
     magdir, _ = case_copy(tmp_path)
-    result = run_magic(script, magdir, tmp_path / "out", "template_cell", "nocell")
+    result = run_view(view, magdir, tmp_path / "out", "template_cell", "nocell")
     assert result.returncode != 0
-    assert "no layout" in result.stdout + result.stderr
-    assert not (tmp_path / "out" / "nocell.lef").exists()
+    assert f"no layout {magdir / 'nocell.mag'}" in result.stderr
+    assert not (tmp_path / "out" / f"template_cell.{view}").exists()
+
+
+@pytest.mark.parametrize("view", ["lef", "gds"])
+def test_magic_refuses_missing_kit(tmp_path, view):
+    magdir, _ = case_copy(tmp_path)
+    env = {**os.environ, "PDK_ROOT": str(tmp_path / "nokit")}
+    result = run_view(view, magdir, tmp_path / "out", "template_cell", env=env)
+    assert result.returncode != 0
+    assert f"no sky130A kit in PDK_ROOT={tmp_path / 'nokit'}" in result.stderr
+    assert not (tmp_path / "out" / f"template_cell.{view}").exists()
+
+
+def test_magic_refuses_unset_kit(tmp_path):
+    magdir, _ = case_copy(tmp_path)
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    result = run_view("lef", magdir, tmp_path / "out", "template_cell", env=env)
+    assert result.returncode != 0
+    assert "PDK_ROOT is not set" in result.stderr
+
+
+# Magic drops a hint of three values without a word, and warns about a
+# good one, so the hint check must catch the drop.
+@pytest.mark.parametrize("view", ["lef", "gds"])
+def test_dropped_mask_hint_fails(tmp_path, view):
+    def three_values(text):
+        text, count = re.subn(r"^(string MASKHINTS_\S+ \S+ \S+ \S+) \S+$", r"\1",
+                              text, count=1, flags=re.MULTILINE)
+        assert count == 1
+        return text
+    magdir, _ = case_copy(tmp_path, mag_edit=three_values)
+    result = run_view(view, magdir, tmp_path / "out", "template_cell")
+    assert result.returncode != 0
+    assert re.search(r"template_cell\.mag: Magic holds '' for MASKHINTS_\S+ of '\S+ \S+ \S+'",
+                     result.stderr), result.stderr
+    assert f"no {view} written from {magdir / 'template_cell.mag'}" in result.stderr
+    assert not (tmp_path / "out" / f"template_cell.{view}").exists()
+    assert leftovers(tmp_path / "out") == []

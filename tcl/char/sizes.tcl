@@ -357,9 +357,10 @@ proc read_log {text keys} {
             }
         }
 
-        # culprits, by deck instance or by a printed size
+        # Culprits, by deck instance or by a printed size. An unknown model
+        # is named by its instance and a blank ("unknown subckt: xs1 vdd").
         lappend problems $line
-        foreach {match index} [regexp -all -inline {(?:^|[^\w])xs([0-9]+)[.:]} $line] {
+        foreach {match index} [regexp -all -inline {(?:^|[^\w])xs([0-9]+)(?:[.:\s]|$)} $line] {
             if {[dict exists $instances $index]} {
                 lappend culprits [dict get $instances $index]
             }

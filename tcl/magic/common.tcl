@@ -36,10 +36,30 @@ proc load_cell {magdir cell} {
         puts stderr "no layout: $path"
         exit 1
     }
+    if {[tech name] ne "sky130A"} {
+        puts stderr "Magic runs technology [tech name], not sky130A"
+        exit 1
+    }
     load [file rootname $path]
     select top cell
     if {[cellname list self] ne $cell} {
         puts stderr "loaded [cellname list self], expected $cell"
         exit 1
+    }
+    check_mask_hints $path
+}
+
+# Magic drops a hint whose value it cannot read, and its warning for one
+# comes with good hints too, so each hint is compared with the file.
+proc check_mask_hints {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach {line key value} [regexp -all -inline -line {^string (MASKHINTS_\S+) ?(.*)$} $text] {
+        set held [property $key]
+        if {[llength $value] == 0 || [llength $value] % 4 != 0 || $held ne [join $value " "]} {
+            puts stderr "$path: Magic holds '$held' for $key of '$value'"
+            exit 1
+        }
     }
 }

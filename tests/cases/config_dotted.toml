@@ -1,0 +1,1 @@
+library.cells = ["g12x1", "g13x1"]

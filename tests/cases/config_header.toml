@@ -1,0 +1,2 @@
+[library
+cells = ["g22x1"]

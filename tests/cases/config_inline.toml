@@ -1,0 +1,1 @@
+library = { cells = ['fill1', "fill2"], layout = "mag/{cell}.mag" }

@@ -1,0 +1,5 @@
+[library]
+layout = "mag/{cell}.mag"
+
+[other]
+cells = ["g22x1"]

@@ -1,0 +1,5 @@
+[library]
+cells = ["g22x1"]
+
+[library]
+cells = ["g33x1"]

@@ -1,0 +1,3 @@
+[library]
+cells = ["g22x1",
+         "g33x1"

@@ -30,6 +30,8 @@ The library has two commands, both run from the repository root.
 
 `make views` copies the freshly built LEF, Liberty, Verilog and benches into `lef/`, `lib/`, `verilog/` and `benches/`. `make corners` characterises ff, sf and fs into `build/lib/` only, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
 
+The cells come from the `cells` list of `signoff/obthr12.toml`. `make` stops before building anything when that list cannot be read, when `$PDK_ROOT/sky130A` is missing (PDK_ROOT defaults to `/opt/pdk`), or when a listed cell has no layout or schematic. A view whose tool logs an error is not written, so a failed build never leaves a file that a later `make` or `make views` takes as good.
+
 ## 3. Tools
 
 The flow needs the tools below on the PATH, with the kit under `$PDK_ROOT` (sky130A).
