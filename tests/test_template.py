@@ -138,7 +138,7 @@ def test_magic_refuses_missing_layout(tmp_path, view):
     magdir, _ = case_copy(tmp_path)
     result = run_view(view, magdir, tmp_path / "out", "template_cell", "nocell")
     assert result.returncode != 0
-    assert f"no layout {magdir / 'nocell.mag'}" in result.stderr
+    assert f"no layout: {magdir / 'nocell.mag'}" in result.stderr
     assert not (tmp_path / "out" / f"template_cell.{view}").exists()
 
 

@@ -62,11 +62,6 @@ set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 if {![file isfile $magicrc]} {
     fail "no sky130A kit in PDK_ROOT=$env(PDK_ROOT): $magicrc is missing"
 }
-foreach cell $cells {
-    if {![file isfile [file join $magdir $cell.mag]]} {
-        fail "no layout [file join $magdir $cell.mag]"
-    }
-}
 
 # ------------------------------------------------------------------------------
 # Magic run into a temporary folder
