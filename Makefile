@@ -49,6 +49,7 @@ BUILT_GDS     := $(CELLS:%=build/gds/%.gds)
 BUILT_LIB     := $(foreach corner,$(CORNERS_CI),build/lib/$(LIBERTY_$(corner)).lib)
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp
+BUILT_BLOCKS  := build/block/xor_dr.v build/block/xor_dr.cdl
 EXTRACTED     := build/extracted/cells.stamp
 TT_LIBERTY    := build/lib/$(LIBERTY_tt).lib
 
@@ -57,10 +58,10 @@ SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl t
 CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
-.PHONY: all lef gds extract lib verilog benches views corners sizes
+.PHONY: all lef gds extract lib verilog benches blocks views corners sizes
 .PHONY: check signoff pending test venv clean
 
-all: lef gds lib verilog benches
+all: lef gds lib verilog benches blocks
 
 lef: $(BUILT_LEF)
 
@@ -73,6 +74,8 @@ lib: $(BUILT_LIB)
 verilog: $(BUILT_VERILOG)
 
 benches: $(BUILT_BENCHES)
+
+blocks: $(BUILT_BLOCKS)
 
 # ------------------------------------------------------------------------------
 # Magic views, one process a cell so that make -j runs them side by side
@@ -127,17 +130,28 @@ build/benches/%.sp: tcl/bench/decks.tcl tcl/cells.tcl signoff/obthr12.toml $(wil
 	tclsh tcl/bench/decks.tcl $* $@ $(CELLS)
 
 # ------------------------------------------------------------------------------
+# Dual-rail blocks
+# ------------------------------------------------------------------------------
+
+# The XOR of the ATN_OPT delay run, as Verilog and CDL in one run.
+build/block/xor_dr.cdl: build/block/xor_dr.v
+build/block/xor_dr.v: tests/fixtures/xor_delay_run.blif tcl/block/blif2v.tcl tcl/cells.tcl \
+                      tcl/config.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
+	tclsh tcl/block/blif2v.tcl $< xor_dr build/block
+
+# ------------------------------------------------------------------------------
 # Committed views
 # ------------------------------------------------------------------------------
 
 # Built views are copied into the committed folders only on request, so that
 # sign-off compares the committed files with fresh ones.
 views: all
-	@mkdir -p lef lib verilog benches
+	@mkdir -p lef lib verilog benches block
 	cp $(BUILT_LEF) lef/
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) verilog/
 	cp $(BUILT_BENCHES) benches/
+	cp $(BUILT_BLOCKS) block/
 
 # ------------------------------------------------------------------------------
 # Device sizes at five corners
