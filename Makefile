@@ -50,18 +50,20 @@ BUILT_LIB     := $(foreach corner,$(CORNERS_CI),build/lib/$(LIBERTY_$(corner)).l
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
 BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp
 BUILT_BLOCKS  := build/block/xor_dr.v build/block/xor_dr.cdl
+ROUTED        := $(addprefix build/block/cmp4_dr/,6_final.odb 6_final.def 6_final.v \
+                                                  6_final.spef 6_final.gds report.txt)
 EXTRACTED     := build/extracted/cells.stamp
 TT_LIBERTY    := build/lib/$(LIBERTY_tt).lib
 
-MAGIC_TCL    := tcl/magic/common.tcl tcl/magic/view.tcl
+MAGIC_TCL    := tcl/magic/common.tcl tcl/magic/view.tcl tcl/magic/log.tcl
 SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl tcl/cells.tcl
 CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
-.PHONY: all lef gds extract lib verilog benches blocks views corners sizes
+.PHONY: all lef gds extract lib verilog benches blocks routed views corners sizes
 .PHONY: check signoff pending test venv clean
 
-all: lef gds lib verilog benches blocks
+all: lef gds lib verilog benches blocks routed
 
 lef: $(BUILT_LEF)
 
@@ -76,6 +78,8 @@ verilog: $(BUILT_VERILOG)
 benches: $(BUILT_BENCHES)
 
 blocks: $(BUILT_BLOCKS)
+
+routed: $(ROUTED)
 
 # ------------------------------------------------------------------------------
 # Magic views, one process a cell so that make -j runs them side by side
@@ -138,6 +142,13 @@ build/block/xor_dr.cdl: build/block/xor_dr.v
 build/block/xor_dr.v: tests/fixtures/xor_delay_run.blif tcl/block/blif2v.tcl tcl/cells.tcl \
                       tcl/config.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
 	tclsh tcl/block/blif2v.tcl $< xor_dr build/block
+
+# The comparator is placed, routed and streamed in one run, which reads
+# the built LEF and layouts but no Liberty.
+$(ROUTED) &: block/cmp4_dr.v build/block/xor_dr.v $(BUILT_LEF) lef/obthr12_site.lef \
+             $(CELLS:%=mag/%.mag) signoff/obthr12.toml tcl/block/route.tcl tcl/block/pnr.tcl \
+             tcl/magic/stream.tcl tcl/magic/log.tcl tcl/magic/common.tcl tcl/cells.tcl tcl/config.tcl
+	tclsh tcl/block/route.tcl cmp4_dr build/block/cmp4_dr block/cmp4_dr.v build/block/xor_dr.v
 
 # ------------------------------------------------------------------------------
 # Committed views
