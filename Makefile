@@ -60,7 +60,7 @@ SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl t
 CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
-.PHONY: all lef gds extract lib verilog benches blocks routed views corners sizes
+.PHONY: all lef gds extract lib verilog benches blocks routed pictures views corners sizes
 .PHONY: check signoff pending test venv clean
 
 all: lef gds lib verilog benches blocks routed
@@ -149,6 +149,14 @@ $(ROUTED) &: block/cmp4_dr.v build/block/xor_dr.v $(BUILT_LEF) lef/obthr12_site.
              $(CELLS:%=mag/%.mag) signoff/obthr12.toml tcl/block/route.tcl tcl/block/pnr.tcl \
              tcl/magic/stream.tcl tcl/magic/log.tcl tcl/magic/common.tcl tcl/cells.tcl tcl/config.tcl
 	tclsh tcl/block/route.tcl cmp4_dr build/block/cmp4_dr block/cmp4_dr.v build/block/xor_dr.v
+
+# Picture of the routed block, not in CI
+pictures: build/pictures/cmp4_dr.png
+
+build/pictures/%.png: build/block/%/6_final.gds tcl/views/picture.py
+	@mkdir -p build/pictures
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=1200 \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r tcl/views/picture.py
 
 # ------------------------------------------------------------------------------
 # Committed views
