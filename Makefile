@@ -59,7 +59,7 @@ CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
 .PHONY: all lef gds extract lib verilog benches blocks views corners sizes
-.PHONY: check signoff pending test venv clean
+.PHONY: check check-icarus signoff pending test venv clean
 
 all: lef gds lib verilog benches blocks
 
@@ -138,6 +138,24 @@ build/block/xor_dr.cdl: build/block/xor_dr.v
 build/block/xor_dr.v: tests/fixtures/xor_delay_run.blif tcl/block/blif2v.tcl tcl/cells.tcl \
                       tcl/config.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
 	tclsh tcl/block/blif2v.tcl $< xor_dr build/block
+
+# ------------------------------------------------------------------------------
+# Icarus runs of the comparator
+# ------------------------------------------------------------------------------
+
+# Tap and fillers have models too, but no logic.
+ICARUS_CELLS    := $(filter-out tap fill%,$(CELLS))
+ICARUS_MODELS   := $(ICARUS_CELLS:%=build/verilog/%.v)
+ICARUS_NETLISTS := block/cmp4_dr.v block/xor_dr.v
+
+# Both runs go ahead even after a failure of the first.
+check-icarus: $(ICARUS_MODELS)
+	@status=0; \
+	for run in exhaustive random; do \
+	    tclsh tcl/block/icarus.tcl $$run build/icarus/$$run $(ICARUS_NETLISTS) $(ICARUS_MODELS) \
+	        || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Committed views

@@ -1,0 +1,371 @@
+# ==============================================================================
+# test_icarus.py   Icarus runs of the dual-rail comparator
+# ==============================================================================
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tcl" / "block" / "icarus.tcl"
+CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
+COMPARATOR = ROOT / "block" / "cmp4_dr.v"
+XOR = ROOT / "block" / "xor_dr.v"
+NOVY = CASES / "cmp4_dr_novy.v"
+MODELS = {cell: ROOT / "verilog" / f"{cell}.v" for cell in ("g12x1", "g13x1", "g22x1", "g33x1")}
+INSTANCES = 61
+
+FAILURE = re.compile(r"^icarus\.tcl: (?:exhaustive|random): (?:seed (\d+) )?"
+                     r"cycle (\d+) a=([01]{4}) b=([01]{4}): (.+)$")
+
+
+def icarus(run, outdir, files, options=(), script=SCRIPT, cwd=None):
+    return subprocess.run(["tclsh", str(script), run, *options, str(outdir), *map(str, files)],
+                          cwd=cwd or ROOT, capture_output=True, text=True, timeout=300)
+
+
+def design(netlist=COMPARATOR, **models):
+    files = dict(MODELS, **models)
+    return [netlist, XOR, *files.values()]
+
+
+def failures(stdout):
+    return [FAILURE.match(line) for line in stdout.splitlines() if FAILURE.match(line)]
+
+
+def edited(source, destination, old, new):
+    text = source.read_text()
+    assert text.count(old) == 1, old
+    destination.write_text(text.replace(old, new))
+    return destination
+
+
+def vvp(outdir, *arguments):
+    return subprocess.run(["vvp", "-n", str(outdir / "bench.vvp"), *arguments],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def latencies(log):
+    found = {}
+    for wave, cycle, latency in re.findall(r"^(data|null) (\d+) (\d+)", log, re.MULTILINE):
+        found[(wave, int(cycle))] = int(latency)
+    return found
+
+
+# Each run starts in an empty folder of its own, so a file written outside
+# the output folder shows.
+def run_apart(factory, name, run, files, options=()):
+    base = factory.mktemp(name)
+    (base / "cwd").mkdir()
+    result = icarus(run, base / "out", files, options, cwd=base / "cwd")
+    return base, result
+
+
+# ------------------------------------------------------------------------------
+# Comparator with vy
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def exhaustive_run(tmp_path_factory):
+    return run_apart(tmp_path_factory, "exhaustive", "exhaustive", design())
+
+
+@pytest.fixture(scope="module")
+def random_run(tmp_path_factory):
+    return run_apart(tmp_path_factory, "random", "random", design(), ("-seeds", "50"))
+
+
+def test_exhaustive_passes(exhaustive_run):
+    base, result = exhaustive_run
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout == "icarus.tcl: exhaustive: 256 of 256 pairs right\n"
+    assert result.stderr == ""
+
+
+def test_random_passes(random_run):
+    base, result = random_run
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout == "icarus.tcl: random: 50 seeds x 150 cycles, 0 failures\n"
+    assert result.stderr == ""
+
+
+@pytest.mark.parametrize("fixture", ["exhaustive_run", "random_run"])
+def test_runs_write_only_in_their_folder(fixture, request):
+    base, result = request.getfixturevalue(fixture)
+    assert sorted(path.name for path in base.iterdir()) == ["cwd", "out"]
+    assert list((base / "cwd").iterdir()) == []
+    assert not list((base / "out").glob("*.tmp"))
+
+
+def test_every_net_is_checked(random_run):
+    base, result = random_run
+    bench = (base / "out" / "bench.v").read_text()
+    checked = re.findall(r"if \(dut\.(\S+) !== 1'b0\)", bench)
+    assert len(checked) == len(set(checked)) == 61
+    for net in ("eq_0", "eq_1", "done", "y_1", "vy", "done_x3yq", "u_x0.and1_0", "u_x3.z_c3"):
+        assert net in checked
+
+
+# ------------------------------------------------------------------------------
+# Comparator without vy
+# ------------------------------------------------------------------------------
+
+# When this was written 4 of 50 seeds failed (14, 22, 33 and 44), each time
+# with y_1 high when done fell. Every cell keeps one rise and one fall delay
+# for the whole seed, so a seed fails only where the fall of y_1 is slower
+# than a v_i, done_x012 and done in series. The event simulation of design
+# review R14 failed 237 of 300 seeds.
+def test_random_fails_without_vy(tmp_path):
+    result = icarus("random", tmp_path / "out", design(NOVY))
+    assert result.returncode == 1
+    summary = re.fullmatch(r"icarus\.tcl: random: 50 seeds x 150 cycles, (\d+) failures, "
+                           r"(\d+) of 50 seeds failed",
+                           result.stdout.splitlines()[-1])
+    assert summary, result.stdout
+    found = failures(result.stdout)
+    assert len(found) == int(summary[1]) >= 1
+    assert len({match[1] for match in found}) == int(summary[2]) >= 1
+    for match in found:
+        a, b = int(match[3], 2), int(match[4], 2)
+        assert match[5] == "high when done fell: y_1=1"
+        assert a ^ b == 0b1000
+    assert result.stderr == ""
+
+
+# ------------------------------------------------------------------------------
+# Planted bugs
+# ------------------------------------------------------------------------------
+
+def patched_script(tmp_path, fault):
+    copy = tmp_path / "copy"
+    (copy / "tcl" / "block").mkdir(parents=True)
+    shutil.copy2(SCRIPT, copy / "tcl" / "block" / "icarus.tcl")
+    with open(FAULTS / fault) as patch:
+        applied = subprocess.run(["patch", "-p1", "-d", str(copy)], stdin=patch,
+                                 capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return copy / "tcl" / "block" / "icarus.tcl"
+
+
+def test_wrong_expectation_fails(tmp_path):
+    script = patched_script(tmp_path, "icarus_wrong_expectation.patch")
+    result = icarus("exhaustive", tmp_path / "out", design(), script=script)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == "icarus.tcl: exhaustive: 0 of 256 pairs right"
+    found = failures(result.stdout)
+    assert len(found) == 256
+    for match in found:
+        equal = match[3] == match[4]
+        assert match[5] == (f"eq_1={int(equal)} eq_0={int(not equal)} when done rose, "
+                            f"expected eq_1={int(not equal)} eq_0={int(equal)}")
+
+
+def test_annotation_dropped_fails(tmp_path):
+    script = patched_script(tmp_path, "icarus_annotation_dropped.patch")
+    result = icarus("random", tmp_path / "out", design(), script=script)
+    assert result.returncode == 1
+    dropped = [line for line in result.stdout.splitlines()
+               if line.startswith("icarus.tcl: random: SDF delays did not take: ")]
+    assert len(dropped) == 8, result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Delays from SDF
+# ------------------------------------------------------------------------------
+
+# Every cell of the probe rises in 1 ns and falls in 0.37 ns.
+def test_probe_counts_whole_cell_delays(random_run):
+    base, result = random_run
+    found = latencies((base / "out" / "probe.log").read_text())
+    assert len(found) == 9
+    for (wave, cycle), latency in found.items():
+        if cycle == 0:
+            continue
+        step = 1000 if wave == "data" else 370
+        assert latency % step == 0 and latency // step >= 3, (wave, cycle, latency)
+
+
+def test_large_sdf_delay_shows(random_run):
+    base, result = random_run
+    out = base / "out"
+    slow = f"+sdf={CASES / 'icarus_slow_cells.sdf'}"
+    stimulus = f"+stimulus={out / 'probe.stim'}"
+    wide = vvp(out, stimulus, slow, "+bound=100000")
+    assert wide.returncode == 0 and wide.stderr == ""
+    assert wide.stdout.splitlines()[0] == "sdf annotated"
+    assert wide.stdout.splitlines()[-1] == "end 4"
+    found = latencies(wide.stdout)
+
+    # probe cycle 1 is a = b = 0, cycle 2 a = 0101 against b = 1010
+    assert 20000 <= found[("data", 1)] < 25000
+    assert found[("data", 2)] < 5000
+    for cycle in range(1, 5):
+        assert 30000 <= found[("null", cycle)] < 35000
+
+    # just within and just past the bound
+    longest = max(found.values())
+    cycle = max(key for key, value in found.items() if value == longest)[1]
+    within = vvp(out, stimulus, slow, f"+bound={longest}")
+    assert within.stdout.splitlines()[-1] == "end 4"
+    past = vvp(out, stimulus, slow, f"+bound={longest - 1}")
+    assert past.stdout.splitlines()[-1] == f"timeout {cycle} 3"
+
+
+# ------------------------------------------------------------------------------
+# Bound on done
+# ------------------------------------------------------------------------------
+
+def largest_delay(path):
+    return max(float(value) for pair in re.findall(r"=> O\) = \(([^)]*)\)", path.read_text())
+               for value in pair.split(","))
+
+
+# done waits for eq_1 in place of veq, so it never rises for a != b. The
+# bound is the largest specify delay once for every cell: of g33x1, a late
+# instance, as built, and of a slowed g12x1, the first instance, below. The
+# slowed g12x1 also drives veq, which done no longer waits for, so veq is
+# still unknown when done first falls.
+@pytest.mark.parametrize("slow", [False, True], ids=["g33x1_largest", "g12x1_largest"])
+def test_done_never_rising_stops_the_run(tmp_path, slow):
+    netlist = edited(COMPARATOR, tmp_path / "cmp4_dr.v", ".c(veq)", ".c(eq_1)")
+    models = {}
+    if slow:
+        models["g12x1"] = edited(MODELS["g12x1"], tmp_path / "g12x1.v",
+                                 "(a => O) = (0.1566529, 0.3068363)",
+                                 "(a => O) = (0.1566529, 0.9000000)")
+    largest = max(largest_delay(path) for path in dict(MODELS, **models).values())
+    assert (largest == 0.9) == slow
+    bound = math.ceil(INSTANCES * largest * 1000)
+
+    result = icarus("exhaustive", tmp_path / "out", design(netlist, **models))
+    assert result.returncode == 1
+    start = ["icarus.tcl: exhaustive: start: high when done fell: veq=x"] if slow else []
+    assert result.stdout.splitlines() == start + [
+        f"icarus.tcl: exhaustive: cycle 2 a=0000 b=0001: done did not rise within {bound} ps "
+        f"of the last DATA input, the run stops here",
+        "icarus.tcl: exhaustive: 1 of 256 pairs right",
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Input that must stop the run
+# ------------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    absent = tmp_path / "absent.v"
+    result = icarus("exhaustive", tmp_path / "out", design(absent))
+    assert result.returncode == 1
+    assert result.stderr.strip() == f"icarus.tcl: cannot read {absent}"
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_model_fails(tmp_path):
+    files = [COMPARATOR, XOR, MODELS["g12x1"], MODELS["g22x1"], MODELS["g33x1"]]
+    result = icarus("random", tmp_path / "out", files)
+    assert result.returncode == 1
+    assert result.stderr.strip() == "icarus.tcl: no model of g13x1, instance u_x0.u_and2_and2_0"
+
+
+def test_garbled_model_fails_to_compile(tmp_path):
+    model = edited(MODELS["g22x1"], tmp_path / "g22x1.v", "endtable", "endtabel")
+    result = icarus("exhaustive", tmp_path / "out", design(g22x1=model))
+    assert result.returncode == 1
+    assert result.stderr.startswith("icarus.tcl: iverilog failed on ")
+    assert f"{model}:31: syntax error" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("source, old, new, message", [
+    (XOR, "    wire   z_c2;\n", "",
+     "xor_dr.v:33: net z_c2 of u_z_z_c2 is not declared in xor_dr"),
+    (XOR, ".O(and2_c1));", ".O(and2_c1))",
+     "xor_dr.v:31: '.O(and2_c1)) g22x1 u_and2_and2_c2 (.a(i1_0)' is not a connection .PIN(NET)"),
+    (XOR, "endmodule", "", "xor_dr.v: module xor_dr has no endmodule"),
+    (XOR, "    wire   z_c3;\n", "    wire   z_c3;\n    assign z_c3 = 1'b0;\n",
+     "xor_dr.v:25: not a structural statement: assign z_c3 = 1'b0"),
+    (COMPARATOR, "output eq_0, eq_1, done;", "output eq_0, eq_1;\n    wire   done;",
+     "cmp4_dr.v:28: port done of cmp4_dr is declared as a wire"),
+], ids=["undeclared_net", "lost_semicolon", "no_endmodule", "assign", "port_as_wire"])
+def test_garbled_netlist_fails(tmp_path, source, old, new, message):
+    netlist = edited(source, tmp_path / source.name, old, new)
+    files = design(netlist) if source == COMPARATOR else [COMPARATOR, netlist, *MODELS.values()]
+    result = icarus("exhaustive", tmp_path / "out", files)
+    assert result.returncode == 1
+    assert result.stderr.strip() == f"icarus.tcl: {tmp_path}/{message}"
+    assert not (tmp_path / "out").exists()
+
+
+def test_other_ports_fail(tmp_path):
+    netlist = tmp_path / "cmp4_dr.v"
+    netlist.write_text(COMPARATOR.read_text().replace("a3_", "c3_"))
+    result = icarus("exhaustive", tmp_path / "out", design(netlist))
+    assert result.returncode == 1
+    assert "icarus.tcl: cmp4_dr has inputs a0_0, a0_1, a1_0, a1_1, a2_0, a2_1, b0_0" in result.stderr
+    assert "not a0_0 to b3_1 and eq_0, eq_1, done" in result.stderr
+
+
+def test_no_comparator_fails(tmp_path):
+    result = icarus("exhaustive", tmp_path / "out", [XOR, *MODELS.values()])
+    assert result.returncode == 1
+    assert result.stderr.strip() == "icarus.tcl: no module cmp4_dr in the netlists"
+
+
+def test_unknown_simulator_output_fails(tmp_path):
+    model = edited(MODELS["g12x1"], tmp_path / "g12x1.v", "endmodule",
+                   "initial $display(\"g12x1 ready\");\nendmodule")
+    result = icarus("exhaustive", tmp_path / "out", design(g12x1=model))
+    assert result.returncode == 1
+    assert result.stderr.strip() == (f"icarus.tcl: {tmp_path}/out/exhaustive.log: "
+                                     f"unrecognised simulator output: g12x1 ready")
+
+
+def test_run_ending_early_fails(tmp_path):
+    model = edited(MODELS["g12x1"], tmp_path / "g12x1.v", "endmodule",
+                   "initial #1000 $finish(0);\nendmodule")
+    result = icarus("exhaustive", tmp_path / "out", design(g12x1=model))
+    assert result.returncode == 1
+    assert re.fullmatch(rf"icarus\.tcl: {tmp_path}/out/exhaustive\.log: run ended before "
+                        r"all 256 cycles, at cycle \d+", result.stderr.strip()), result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("options, message", [
+    (("-seeds", "49"), "icarus.tcl: -seeds takes a whole number of at least 50, not '49'"),
+    (("-seeds", "5O"), "icarus.tcl: -seeds takes a whole number of at least 50, not '5O'"),
+], ids=["49_seeds", "not_a_number"])
+def test_too_few_seeds_refused(tmp_path, options, message):
+    result = icarus("random", tmp_path / "out", design(), options)
+    assert result.returncode == 2
+    assert result.stderr.strip() == message
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("arguments", [
+    ["sweep", "out", str(COMPARATOR)],
+    ["exhaustive", "-seeds", "60", "out", str(COMPARATOR)],
+    ["random", "out"],
+], ids=["unknown_run", "seeds_of_exhaustive", "no_file"])
+def test_usage(tmp_path, arguments):
+    result = subprocess.run(["tclsh", str(SCRIPT), *arguments], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert result.stderr.startswith("usage: tclsh tcl/block/icarus.tcl exhaustive OUTDIR VERILOG...")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_make_target_runs_both_on_logic_cells():
+    result = subprocess.run(["make", "-n", "--no-print-directory", "check-icarus"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    models = " ".join(f"build/verilog/{cell}.v" for cell in ("g22x1", "g33x1", "g12x1", "g13x1"))
+    assert (f"tclsh tcl/block/icarus.tcl $run build/icarus/$run "
+            f"block/cmp4_dr.v block/xor_dr.v {models}") in result.stdout
+    assert "for run in exhaustive random" in result.stdout
