@@ -61,7 +61,7 @@ CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
 .PHONY: all lef gds extract lib verilog benches blocks routed pictures views corners sizes
-.PHONY: check signoff pending test venv clean
+.PHONY: check check-icarus signoff pending test venv clean
 
 all: lef gds lib verilog benches blocks routed
 
@@ -157,6 +157,24 @@ build/pictures/%.png: build/block/%/6_final.gds tcl/views/picture.py
 	@mkdir -p build/pictures
 	klayout -zz -rd gds=$< -rd png=$@ -rd width=1200 \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r tcl/views/picture.py
+
+# ------------------------------------------------------------------------------
+# Icarus runs of the comparator
+# ------------------------------------------------------------------------------
+
+# Tap and fillers have models too, but no logic.
+ICARUS_CELLS    := $(filter-out tap fill%,$(CELLS))
+ICARUS_MODELS   := $(ICARUS_CELLS:%=build/verilog/%.v)
+ICARUS_NETLISTS := block/cmp4_dr.v build/block/xor_dr.v
+
+# Both runs go ahead even after a failure of the first.
+check-icarus: $(ICARUS_MODELS) $(ICARUS_NETLISTS)
+	@status=0; \
+	for run in exhaustive random; do \
+	    tclsh tcl/block/icarus.tcl $$run build/icarus/$$run $(ICARUS_NETLISTS) $(ICARUS_MODELS) \
+	        || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Committed views
