@@ -71,9 +71,10 @@ proc blif2v::logical_lines {text} {
     return $result
 }
 
-# Returns a dict: model, inputs, outputs, instances {line model tag pins}.
+# Returns a dict: model, inputs, outputs, instances {line model tag pins},
+# and lines, the line that declares each port.
 proc blif2v::parse {text} {
-    set netlist [dict create model "" inputs {} outputs {} instances {}]
+    set netlist [dict create model "" inputs {} outputs {} instances {} lines {}]
     set ended 0
     foreach entry [logical_lines $text] {
         lassign $entry line words
@@ -82,6 +83,9 @@ proc blif2v::parse {text} {
         }
         set keyword [lindex $words 0]
         set rest [lrange $words 1 end]
+        if {$keyword ne ".model" && [dict get $netlist model] eq ""} {
+            fail $line "$keyword before .model"
+        }
         switch -- $keyword {
             .model {
                 if {[dict get $netlist model] ne ""} {
@@ -98,7 +102,11 @@ proc blif2v::parse {text} {
                 }
                 foreach net $rest {
                     check_name $line $net
+                    if {[dict exists $netlist lines $net]} {
+                        fail $line "port $net already declared on line [dict get $netlist lines $net]"
+                    }
                     dict lappend netlist [string range $keyword 1 end] $net
+                    dict set netlist lines $net $line
                 }
             }
             .subckt {
@@ -120,6 +128,9 @@ proc blif2v::parse {text} {
                 dict lappend netlist instances [list $line $model $tag $pins]
             }
             .end {
+                if {[llength $rest] != 0} {
+                    fail $line ".end takes no words: $words"
+                }
                 set ended 1
             }
             default {
@@ -202,10 +213,7 @@ proc blif2v::cdl_ports {cdl_dir cell} {
 proc blif2v::resolve {netlist library} {
     set drivers [dict create]
     foreach net [dict get $netlist inputs] {
-        if {[dict exists $drivers $net]} {
-            fail "" "input $net given twice"
-        }
-        dict set drivers $net "input"
+        dict set drivers $net "the input port"
     }
 
     set resolved {}
@@ -229,15 +237,15 @@ proc blif2v::resolve {netlist library} {
         foreach formal $outputs {
             set net [dict get $pins $formal]
             if {[dict exists $drivers $net]} {
-                fail $line "net $net driven twice: by $model $tag and by [dict get $drivers $net]"
+                fail $line "net $net driven twice: by $model (tag $tag) and by [dict get $drivers $net]"
             }
-            dict set drivers $net "$model $tag on line $line"
+            dict set drivers $net "$model (tag $tag) on line $line"
         }
         set name u_${tag}_$output_net
         if {[dict exists $names $name]} {
             fail $line "instance name $name given twice"
         }
-        dict set names $name 1
+        dict set names $name $line
         lappend resolved [list $line $cell $name $pins]
     }
 
@@ -252,16 +260,14 @@ proc blif2v::resolve {netlist library} {
         }
     }
     foreach net [dict get $netlist outputs] {
+        set line [dict get $netlist lines $net]
         if {![dict exists $drivers $net]} {
-            fail "" "output $net is not driven"
-        }
-        if {[dict get $drivers $net] eq "input"} {
-            fail "" "output $net is an input"
+            fail $line "output $net is not driven"
         }
     }
-    foreach net [dict keys $names] {
-        if {[dict exists $drivers $net]} {
-            fail "" "instance name $net is also a net"
+    dict for {name line} $names {
+        if {[dict exists $drivers $name]} {
+            fail $line "instance name $name is also a net"
         }
     }
 
@@ -351,13 +357,25 @@ proc blif2v::cdl {netlist module blif cdl_dir} {
     return [join $lines \n]
 }
 
-# Writes a file through a temporary one renamed into place.
-proc blif2v::write_file {path text} {
-    set temporary $path.[pid].tmp
-    set handle [open $temporary w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $temporary $path
+# Writes every file to a temporary one first and renames them only when all
+# are written, so a failed run leaves neither file.
+proc blif2v::write_files {files} {
+    set temporaries {}
+    if {[catch {
+        dict for {path text} $files {
+            set temporary $path.[pid].tmp
+            lappend temporaries $temporary
+            set handle [open $temporary w]
+            puts -nonewline $handle $text
+            close $handle
+        }
+    } message]} {
+        file delete {*}$temporaries
+        error "blif2v.tcl: $message"
+    }
+    foreach path [dict keys $files] temporary $temporaries {
+        file rename -force $temporary $path
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -395,8 +413,7 @@ proc blif2v::main {argv} {
     set verilog [verilog $netlist $module $blif]
     set cdl [cdl $netlist $module $blif $cdl_dir]
     file mkdir $outdir
-    write_file [file join $outdir $module.v] $verilog
-    write_file [file join $outdir $module.cdl] $cdl
+    write_files [list [file join $outdir $module.v] $verilog [file join $outdir $module.cdl] $cdl]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,6 @@
+* ==============================================================================
+* g12x1.cdl   port order only, for the blif2v.tcl tests
+* ==============================================================================
+
+.SUBCKT g12x1 a b VGND VNB VPB VPWR O
+.ENDS
