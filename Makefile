@@ -61,7 +61,7 @@ CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
 .PHONY: all lef gds extract lib verilog benches blocks routed pictures views corners sizes
-.PHONY: check check-icarus signoff pending test venv clean
+.PHONY: check check-icarus check-loads signoff pending test venv clean
 
 all: lef gds lib verilog benches blocks routed
 
@@ -167,12 +167,25 @@ ICARUS_CELLS    := $(filter-out tap fill%,$(CELLS))
 ICARUS_MODELS   := $(ICARUS_CELLS:%=build/verilog/%.v)
 ICARUS_NETLISTS := block/cmp4_dr.v build/block/xor_dr.v
 
-# Both runs go ahead even after a failure of the first.
+# Both runs go ahead even after a failure of the first. The random run
+# takes 200 seeds, because one seed in about 14 catches the comparator
+# without vy.
 check-icarus: $(ICARUS_MODELS) $(ICARUS_NETLISTS)
 	@status=0; \
-	for run in exhaustive random; do \
-	    tclsh tcl/block/icarus.tcl $$run build/icarus/$$run $(ICARUS_NETLISTS) $(ICARUS_MODELS) \
-	        || status=1; \
+	tclsh tcl/block/icarus.tcl exhaustive build/icarus/exhaustive \
+	    $(ICARUS_NETLISTS) $(ICARUS_MODELS) || status=1; \
+	tclsh tcl/block/icarus.tcl random -seeds 200 build/icarus/random \
+	    $(ICARUS_NETLISTS) $(ICARUS_MODELS) || status=1; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Net loads of the routed comparator against the load axis
+# ------------------------------------------------------------------------------
+
+check-loads: build/block/cmp4_dr/6_final.spef $(BUILT_LIB)
+	@status=0; \
+	for liberty in $(BUILT_LIB); do \
+	    tclsh tcl/block/loads.tcl build/block/cmp4_dr/6_final.spef $$liberty || status=1; \
 	done; \
 	exit $$status
 
@@ -205,7 +218,7 @@ sizes:
 # list and the test results; the target fails if any stage failed.
 check:
 	@status=0; \
-	for stage in all signoff pending test; do \
+	for stage in all signoff check-icarus check-loads pending test; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || { status=1; echo "==== stage $$stage FAILED"; }; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -50,8 +50,9 @@ list.
        been declared" and Yosys with "Cannot add cell".
      - Instances are named ``u_`` followed by the output net, in the Verilog
        and the CDL alike.
-     - ``tcl/block/blif2v.tcl`` (step 3), with the comparator netlist
-       compiled in Icarus and Yosys
+     - ``tests/test_blif2v.py`` compiles the comparator netlist in Icarus
+       and Yosys, and shows both refusing an instance named after its port
+       (step 3)
    * - R3
      - high
      - Generators wrote to the committed paths. A ``[[rebuilt]]`` pair then
@@ -70,8 +71,9 @@ list.
        so routing had to come before characterisation.
      - ``blif2v.tcl`` and the XOR fixture move to step 3. The load axis is
        fixed at 0.5 to 100 fF (200 fF for x2 cells).
-     - ``tcl/block/blif2v.tcl`` (step 3), and a test that every routed net
-       load lies inside the axis (steps 3 and 5)
+     - ``make check-loads`` runs ``tcl/block/loads.tcl`` on the routed
+       comparator at tt and ss (step 3), and again with the x2 axis in
+       step 5
    * - R5
      - high
      - The skewed corners were swapped. At sf the nfet_01v8 is fast (214 uA
@@ -181,9 +183,10 @@ list.
        done is C(C3(v0, v1, v2), C3(v3, vy, veq)) in step 3 and C3(t01,
        t23, C(vy, veq)) in step 5. The same simulation passed 300 of 300
        seeds.
-     - Icarus run of the comparator with every internal net low when done
-       falls (step 3), the robust-path checker on the comparator with the
-       tree without vy as a case that must fail (step 8)
+     - ``make check-icarus`` checks every internal net low when done falls
+       over 200 seeds, and ``tests/test_icarus.py`` shows the tree without
+       vy failing it (step 3). The robust-path checker on the comparator,
+       with the same case, comes in step 8.
    * - R15
      - high
      - A checker that classifies blocks from the nine static input codes
@@ -202,7 +205,8 @@ list.
      - The checker runs on networks. Instance names carry the block tag
        (``u_TAG_NET``), and the tag ``done`` marks the completion detector,
        whose output counts as a primary output.
-     - Tags written by blif2v (step 3), the checker (step 8)
+     - Tags written by ``blif2v.tcl`` and used in ``block/cmp4_dr.v``
+       (step 3), the checker (step 8)
    * - R17
      - medium
      - Magic loaded a .mag with a format error, wrote a LEF anyway and

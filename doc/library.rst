@@ -361,3 +361,178 @@ Verilog models in ``verilog/`` take their ``specify`` delays from the tt
 Liberty at the middle grid point, and the cells with hysteresis are
 user-defined primitives that hold O while the inputs disagree, as the
 Liberty statetable does.
+
+6 Blocks
+========
+
+Dual-rail blocks are built from ATN_OPT netlists and routed on the
+library's own rows by OpenROAD, so that every cell is shown to abut, take
+taps and fillers, and route in a real block before more cells are drawn.
+
+6.1 XOR block
+-------------
+
+``tests/fixtures/xor_delay_run.blif`` is the relaxed dual-rail XOR that
+ATN_OPT prints in its delay run (Example Run #1c of "A CAD Toolset for the
+Synthesis and Optimization of Asynchronous Threshold Networks").
+``tcl/block/blif2v.tcl`` turns it into ``block/xor_dr.v`` and
+``block/xor_dr.cdl``. Each ATN_OPT model maps to the library cell of the
+same function whose drive is nearest, the stronger on a tie, among the
+cells of ``signoff/obthr12.toml``. Instances are named ``u_TAG_NET`` after
+ATN_OPT's block tag and the output net, and the CDL ties the wells to the
+rails as the block's taps do. The mapping is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - ATN_OPT model
+     - Cell
+     - Instances
+   * - g12x1
+     - g12x1
+     - 1 (eager false rail of block ``and1``)
+   * - g22x3
+     - g22x1, the only g22 drawn
+     - 9
+   * - g13x0
+     - g13x1
+     - 2
+
+6.2 Comparator
+--------------
+
+``block/cmp4_dr.v`` compares two 4-bit dual-rail words a and b with four
+XOR blocks, x_i = a_i XOR b_i, so rail x_i_0 is high when the bits are
+equal. It uses only g22x1, g33x1, g12x1 and g13x1 with the tap and the
+fillers. Its signals are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Signal
+     - Function
+     - Cells
+   * - x0 to x3
+     - a_i XOR b_i, dual rail
+     - XOR block, four times
+   * - y_1, y_0
+     - C3(x0_0, x1_0, x2_0), and x0_1 + x1_1 + x2_1 (eager)
+     - g33x1, g13x1
+   * - eq_1, eq_0
+     - C(y_1, x3_0), and y_0 + x3_1 (eager)
+     - g22x1, g12x1
+   * - v0 to v3, vy, veq
+     - OR of the two rails of x_i, y and eq
+     - g12x1
+   * - done
+     - C(C3(v0, v1, v2), C3(v3, vy, veq))
+     - two g33x1, g22x1
+
+y has a validity vy of its own, which done acknowledges. Without it a y_1
+that is slow to reset stays high into the next DATA, and a word pair that
+differs in bit 3 alone then gives eq_1 and eq_0 together. The tag ``done``
+marks the completion detector.
+
+6.3 Placement and routing
+-------------------------
+
+``tcl/block/route.tcl`` runs ``tcl/block/pnr.tcl`` in OpenROAD and then
+``tcl/magic/stream.tcl`` in Magic, which writes the GDS from the DEF and the
+cells' own layouts. It checks both logs, fails on an error, an unknown
+warning or a routing violation left after the last iteration, and moves
+the database, DEF, netlist, SPEF, GDS and a short report into
+``build/block/cmp4_dr/`` only when both runs are clean. No Liberty is read,
+because no block has a clock and nothing is timing driven. The settings are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Setting
+   * - Technology
+     - the kit's ``sky130_fd_sc_hd__nom.tlef``, ``lef/obthr12_site.lef`` and
+       the built cell LEFs, with the tracks of the sky130hd technology LEF
+   * - Floorplan
+     - square core at 60 % target utilisation, 4.08 um from the die edge,
+       pins on met2 and met3 placed after global placement
+   * - Taps
+     - ``tapcell`` with a pitch of three g22x1 widths and one tap, 12.88 um,
+       in a checkerboard (every tap position in the first and last rows),
+       so every cell edge lies within 12.88 um of a tap in its own row,
+       inside the kit's 15 um
+   * - Power
+     - met1 rails of 0.48 um along the rows, met4 straps of 1.6 um at a
+       pitch of 27.14 um or half the core width, whichever is less
+   * - Fill
+     - ``fill2`` first, ``fill1`` in odd gaps
+   * - Routing
+     - met1 to met4, detailed router seed 1, two threads
+   * - Parasitics
+     - OpenRCX with the kit's ``rules.openrcx.sky130A.nom.calibre``
+
+The routed comparator is described below, from
+``build/block/cmp4_dr/report.txt`` of ``make routed`` on this commit. The
+flow is deterministic, and two runs gave the same DEF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Logic cells
+     - 61 (38 g22x1, 3 g33x1, 11 g12x1, 9 g13x1)
+   * - Taps and fillers
+     - 27 tap, 110 fill2, 27 fill1
+   * - Core
+     - 37.72 x 36.72 um, 1385.1 um2, 9 rows
+   * - Utilisation
+     - 66.5 % (cells and taps)
+   * - Wire length
+     - 843 um
+   * - Run time on 8 cores
+     - 3.4 s OpenROAD, 0.7 s Magic
+
+``signoff run`` judges the routed GDS in its routed check: every cell as
+drawn is used, Magic and KLayout find no DRC violation, and LVS matches 554
+devices. ``make pictures`` draws the block with KLayout into
+``build/pictures/cmp4_dr.png``.
+
+6.4 Own checks of the comparator
+--------------------------------
+
+Two checks of the project's own run in ``make check``. Their figures are
+those of the runs listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Check
+     - What it runs
+     - Result
+   * - ``make check-icarus``, exhaustive
+     - ``tcl/block/icarus.tcl`` with the cells' Verilog models and their own
+       delays: all 256 word pairs as NULL, DATA, NULL; eq equals a == b when
+       done rises, done falls after NULL
+     - 256 of 256 pairs right
+   * - ``make check-icarus``, random
+     - every cell instance gets its own rise and fall delay of 10 to
+       1000 ps by SDF, 200 seeds of 150 DATA-NULL cycles with random words,
+       input orders and gaps; eq never on both rails, eq right when done
+       rises, every net of the comparator low when done falls
+     - 0 failures; the comparator without vy
+       (``tests/cases/cmp4_dr_novy.v``) fails 18 of the 200 seeds
+   * - ``make check-loads``
+     - ``tcl/block/loads.tcl``: wire capacitance from the SPEF plus the
+       Liberty capacitance of every input on the net, and one g22x1 input
+       outside each output port, against the driver's load axis
+     - 1.91 to 7.31 fF at tt, 1.86 to 7.22 fF at ss, inside 0.5 to 100 fF
+
+The comparator without vy fails only when a y_1 fall is slower than a
+validity gate and two C-elements falling in series, because each cell keeps
+one rise and one fall delay for a whole seed.

@@ -366,6 +366,8 @@ def test_make_target_runs_both_on_logic_cells():
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     models = " ".join(f"build/verilog/{cell}.v" for cell in ("g22x1", "g33x1", "g12x1", "g13x1"))
-    assert (f"tclsh tcl/block/icarus.tcl $run build/icarus/$run "
-            f"block/cmp4_dr.v block/xor_dr.v {models}") in result.stdout
-    assert "for run in exhaustive random" in result.stdout
+    commands = " ".join(result.stdout.replace("\\\n", " ").split())
+    assert (f"tclsh tcl/block/icarus.tcl exhaustive build/icarus/exhaustive "
+            f"block/cmp4_dr.v build/block/xor_dr.v {models}") in commands
+    assert (f"tclsh tcl/block/icarus.tcl random -seeds 200 build/icarus/random "
+            f"block/cmp4_dr.v build/block/xor_dr.v {models}") in commands

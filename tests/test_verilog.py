@@ -672,7 +672,8 @@ def test_unknown_table_variable_fails(replacement, message, tmp_path):
 
 def test_fixture_is_cut_by_recorded_command(tmp_path):
     readme = (ROOT / "tests" / "fixtures" / "README.md").read_text()
-    commands = re.findall(r"```sh\n(.*?)```", readme, re.DOTALL)
+    commands = [command for command in re.findall(r"```sh\n(.*?)```", readme, re.DOTALL)
+                if FIXTURE.name in command]
     assert len(commands) == 1
     (tmp_path / "tests" / "fixtures").mkdir(parents=True)
     result = subprocess.run(["bash", "-euo", "pipefail", "-c", commands[0]], cwd=tmp_path,
