@@ -17,7 +17,9 @@ The template and the central four cells are drawn, with the tap and the fillers,
 | tap | n-well to VPWR, p-well to VGND | 1 | 1.877 | 0 |
 | fill1, fill2 | rails and wells | 1, 2 | 1.877, 3.754 | 0 |
 
-The template, the cells and their characterisation are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
+The four cells route in a real block. The first 4-bit dual-rail equality comparator, built from four copies of the relaxed XOR that ATN_OPT prints in its delay run, is placed and routed by OpenROAD on the library's rows (61 logic cells, 66.5 % utilisation) and passes the routed check of `signoff run`.
+
+The template, the cells, their characterisation and the blocks are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
 ## 2. Commands
 
@@ -25,10 +27,10 @@ The library has two commands, both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog, and the hold and flip benches |
-| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the tests (pytest) |
+| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog, the hold and flip benches, the XOR netlist and the routed comparator |
+| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator, prints `signoff/pending` and runs the tests (pytest) |
 
-`make views` copies the freshly built LEF, Liberty, Verilog and benches into `lef/`, `lib/`, `verilog/` and `benches/`. `make corners` characterises ff, sf and fs into `build/lib/` only, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
+`make views` copies the freshly built LEF, Liberty, Verilog, benches and XOR netlist into `lef/`, `lib/`, `verilog/`, `benches/` and `block/`. `make pictures` draws the routed comparator with KLayout into `build/pictures/`. `make corners` characterises ff, sf and fs into `build/lib/` only, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
 
 The cells come from the `cells` list of `signoff/obthr12.toml`. `make` stops before building anything when that list cannot be read, when `$PDK_ROOT/sky130A` is missing (PDK_ROOT defaults to `/opt/pdk`), or when a listed cell has no layout or schematic. A view whose tool logs an error is not written, so a failed build never leaves a file that a later `make` or `make views` takes as good.
 
