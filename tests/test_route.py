@@ -14,11 +14,11 @@ OUTPUTS = ["6_final.odb", "6_final.def", "6_final.v", "6_final.spef", "6_final.g
            "report.txt"]
 
 
-def route(outdir, top, *verilog, kit=KIT):
+def route(outdir, top, *verilog, kit=KIT, options=()):
     environment = dict(os.environ, PDK_ROOT=kit)
     return subprocess.run(
-        ["tclsh", "tcl/block/route.tcl", "-log", str(outdir / "log"), top, str(outdir / "block"),
-         *verilog],
+        ["tclsh", "tcl/block/route.tcl", *options, "-log", str(outdir / "log"), top,
+         str(outdir / "block"), *verilog],
         cwd=ROOT, capture_output=True, text=True, timeout=300, env=environment,
         stdin=subprocess.DEVNULL)
 
@@ -86,4 +86,18 @@ def test_missing_kit_fails(tmp_path, kit):
     assert result.returncode == 1
     expected = "PDK_ROOT is not set" if kit == "" else "no sky130A kit in PDK_ROOT="
     assert expected in result.stderr
+    assert left_in(tmp_path) == []
+
+
+# OpenROAD routes from the LEF, so a missing layout stops the stream.
+def test_missing_layout_fails(tmp_path):
+    layouts = tmp_path / "mag"
+    layouts.mkdir()
+    for path in (ROOT / "mag").glob("*.mag"):
+        if path.stem != "g13x1":
+            (layouts / path.name).write_text(path.read_text())
+    result = route(tmp_path, "xor_dr", "block/xor_dr.v", options=("-mag", str(layouts)))
+    assert result.returncode == 1
+    assert f"no layout: {layouts}/g13x1.mag" in result.stderr
+    assert "no GDS of xor_dr" in result.stderr
     assert left_in(tmp_path) == []
