@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -44,6 +45,48 @@ def test_xor_block_routes(tmp_path):
     assert "cells        g22x1 9" in report
     assert "cells        g13x1 2" in report
     assert "cells        g12x1 1" in report
+
+    # second reckoning of the utilisation and the wire length
+    assert abs(utilisation_from_lef(report) - reported(report, "utilisation")) < 0.1
+    wire = def_wire_length(tmp_path / "block/6_final.def")
+    assert abs(wire - reported(report, "wire length")) < 0.05 * wire
+
+
+def reported(report, name):
+    match = re.search(rf"^{name} +([0-9.]+)", report, re.MULTILINE)
+    assert match, name
+    return float(match.group(1))
+
+
+# Cells and taps over the core, from each cell's LEF SIZE
+def utilisation_from_lef(report):
+    core = re.search(r"^core +([0-9.]+) x ([0-9.]+) um", report, re.MULTILINE)
+    core_area = float(core.group(1)) * float(core.group(2))
+    area = 0.0
+    for cell, count in re.findall(r"^cells +(\S+) ([0-9]+)$", report, re.MULTILINE):
+        if cell.startswith("fill"):
+            continue
+        size = re.search(r"SIZE ([0-9.]+) BY ([0-9.]+)", (ROOT / "lef" / f"{cell}.lef").read_text())
+        area += int(count) * float(size.group(1)) * float(size.group(2))
+    return 100.0 * area / core_area
+
+
+# Sum of the segments of every signal net's routed paths, um
+def def_wire_length(path):
+    text = path.read_text()
+    units = float(re.search(r"UNITS DISTANCE MICRONS ([0-9]+) ;", text).group(1))
+    nets = text[text.index("\nNETS "):text.index("\nEND NETS")]
+    total = 0
+    for piece in re.split(r"\+ ROUTED|\bNEW\b", nets)[1:]:
+        piece = piece.split(" - ")[0]
+        x = y = None
+        for px, py in re.findall(r"\(\s*(\S+)\s+(\S+)(?:\s+\S+)?\s*\)", piece):
+            nx = x if px == "*" else int(px)
+            ny = y if py == "*" else int(py)
+            if x is not None:
+                total += abs(nx - x) + abs(ny - y)
+            x, y = nx, ny
+    return total / units
 
 
 # ------------------------------------------------------------------------------
