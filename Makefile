@@ -138,9 +138,8 @@ build/benches/%.sp: tcl/bench/decks.tcl tcl/cells.tcl signoff/obthr12.toml $(wil
 # ------------------------------------------------------------------------------
 
 # The XOR of the ATN_OPT delay run, as Verilog and CDL in one run.
-build/block/xor_dr.cdl: build/block/xor_dr.v
-build/block/xor_dr.v: tests/fixtures/xor_delay_run.blif tcl/block/blif2v.tcl tcl/cells.tcl \
-                      tcl/config.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
+$(BUILT_BLOCKS) &: tests/fixtures/xor_delay_run.blif tcl/block/blif2v.tcl tcl/cells.tcl \
+                   tcl/config.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
 	tclsh tcl/block/blif2v.tcl $< xor_dr build/block
 
 # The comparator is placed, routed and streamed in one run, which reads
@@ -168,8 +167,8 @@ ICARUS_MODELS   := $(ICARUS_CELLS:%=build/verilog/%.v)
 ICARUS_NETLISTS := block/cmp4_dr.v build/block/xor_dr.v
 
 # Both runs go ahead even after a failure of the first. The random run
-# takes 200 seeds, because one seed in about 14 catches the comparator
-# without vy.
+# takes 200 seeds, because only about one seed in eleven catches the
+# comparator without vy.
 check-icarus: $(ICARUS_MODELS) $(ICARUS_NETLISTS)
 	@status=0; \
 	tclsh tcl/block/icarus.tcl exhaustive build/icarus/exhaustive \

@@ -68,7 +68,8 @@ set_voltage_domain -power VPWR -ground VGND
 define_pdn_grid -name core -pins met4
 add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
 
-# The kit's met4 strap pitch is 27.14 um; a narrower core gets one pair.
+# The sky130hd platform's met4 pitch of 27.14 um leaves no strap in a core
+# much under 30 um wide, so the pitch is at most half the core width.
 set core [[ord::get_db_block] getCoreArea]
 set core_width [expr {[$core dx] / double([[ord::get_db_block] getDbUnitsPerMicron])}]
 set strap_pitch [expr {min(27.14, $core_width / 2.0)}]
