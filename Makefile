@@ -167,8 +167,8 @@ ICARUS_MODELS   := $(ICARUS_CELLS:%=build/verilog/%.v)
 ICARUS_NETLISTS := block/cmp4_dr.v build/block/xor_dr.v
 
 # Both runs go ahead even after a failure of the first. The random run
-# takes 200 seeds, because only about one seed in eleven catches the
-# comparator without vy.
+# takes 200 seeds, of which about one in five catches the comparator
+# without vy (43 of these 200, and 204 of 1000 seeds from 20261221).
 check-icarus: $(ICARUS_MODELS) $(ICARUS_NETLISTS)
 	@status=0; \
 	tclsh tcl/block/icarus.tcl exhaustive build/icarus/exhaustive \

@@ -115,11 +115,11 @@ def test_every_net_is_checked(random_run):
 # Comparator without vy
 # ------------------------------------------------------------------------------
 
-# When this was written 4 of 50 seeds failed (14, 22, 33 and 44), each time
-# with y_1 high when done fell. Every cell keeps one rise and one fall delay
-# for the whole seed, so a seed fails only where the fall of y_1 is slower
-# than a v_i, done_x012 and done in series. The event simulation of design
-# review R14 failed 237 of 300 seeds.
+# When this was written 8 of 50 seeds failed (1, 8, 11, 15, 17, 26, 38 and
+# 43), each time with y_1 high when done fell. Only a != b in bit 3 alone
+# leaves y_1 unread, and a cycle fails when the fall of y_1 draws a longer
+# delay than a v_i, done_x012 and done falling in series. The event
+# simulation of design review R14 failed 237 of 300 seeds.
 def test_random_fails_without_vy(tmp_path):
     result = icarus("random", tmp_path / "out", design(NOVY))
     assert result.returncode == 1
@@ -170,13 +170,57 @@ def test_annotation_dropped_fails(tmp_path):
     result = icarus("random", tmp_path / "out", design(), script=script)
     assert result.returncode == 1
     dropped = [line for line in result.stdout.splitlines()
-               if line.startswith("icarus.tcl: random: SDF delays did not take: ")]
+               if line.startswith("icarus.tcl: random: table delays did not take: ")]
     assert len(dropped) == 8, result.stdout
+    assert all(" after 0 ps, " in line for line in dropped), dropped
 
 
 # ------------------------------------------------------------------------------
-# Delays from SDF
+# Delays of each event
 # ------------------------------------------------------------------------------
+
+# Rows of a delay table as {PATH.PIN: (address, delays)}, each row named by
+# the comment above it
+def read_table(path):
+    rows = {}
+    comment = None
+    for line in path.read_text().splitlines():
+        if line.startswith("// "):
+            comment = line[3:]
+        elif line.startswith("@"):
+            address, *entries = line.split()
+            rows[comment] = (int(address[1:], 16), [int(entry, 16) for entry in entries])
+    return rows
+
+
+def write_table(path, rows):
+    lines = []
+    for label, (address, entries) in rows.items():
+        lines += [f"// {label}", f"@{address:x} " + " ".join(f"{entry:x}" for entry in entries)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_table_has_a_row_for_every_cell_output(random_run):
+    base, result = random_run
+    out = base / "out"
+    probe = read_table(out / "probe.dly")
+    seed = read_table(out / "seed_001.dly")
+    assert list(probe) == list(seed)
+    assert len(seed) == INSTANCES
+    assert "u_x0.u_z_z_0.O" in seed and list(seed)[-1] == "u_done_done.O"
+    stride = len(seed["u_x0.u_and1_and1_0.O"][1])
+    assert stride == 3 * 150 + 1
+    assert [address for address, entries in seed.values()] == \
+        [row * stride for row in range(INSTANCES)]
+    assert all(len(entries) == stride for address, entries in seed.values())
+
+    # a fresh draw of 1 to 100 units for each event, and rows that differ
+    draws = [entry for address, entries in seed.values() for entry in entries]
+    assert min(draws) == 1 and max(draws) == 100
+    assert all(len(set(entries)) > 90 for address, entries in seed.values())
+    assert len({tuple(entries[:10]) for address, entries in seed.values()}) == INSTANCES
+    assert read_table(out / "seed_002.dly") != seed
+
 
 # Every cell of the probe rises in 1 ns and falls in 0.37 ns.
 def test_probe_counts_whole_cell_delays(random_run):
@@ -190,30 +234,87 @@ def test_probe_counts_whole_cell_delays(random_run):
         assert latency % step == 0 and latency // step >= 3, (wave, cycle, latency)
 
 
-def test_large_sdf_delay_shows(random_run):
+# Every event takes 0.2 ns but two: the first rise of x0_0 takes 20 ns and
+# the second fall of done 30 ns. Probe cycle 1 is a = b = 0, cycle 2 a = 0101
+# against b = 1010 and cycle 3 a = b = 1111.
+def test_large_delay_of_one_event_shows(random_run, tmp_path):
     base, result = random_run
     out = base / "out"
-    slow = f"+sdf={CASES / 'icarus_slow_cells.sdf'}"
+    rows = read_table(out / "probe.dly")
+    rows = {label: (address, [20] * len(entries)) for label, (address, entries) in rows.items()}
+    rows["u_x0.u_z_z_0.O"][1][1] = 2000
+    rows["u_done_done.O"][1][4] = 3000
+    table = tmp_path / "slow.dly"
+    write_table(table, rows)
+
+    slow = f"+delays={table}"
     stimulus = f"+stimulus={out / 'probe.stim'}"
     wide = vvp(out, stimulus, slow, "+bound=100000")
     assert wide.returncode == 0 and wide.stderr == ""
-    assert wide.stdout.splitlines()[0] == "sdf annotated"
+    assert wide.stdout.splitlines()[0] == "delays read"
     assert wide.stdout.splitlines()[-1] == "end 4"
     found = latencies(wide.stdout)
 
-    # probe cycle 1 is a = b = 0, cycle 2 a = 0101 against b = 1010
     assert 20000 <= found[("data", 1)] < 25000
-    assert found[("data", 2)] < 5000
-    for cycle in range(1, 5):
-        assert 30000 <= found[("null", cycle)] < 35000
+    for cycle in (2, 3, 4):
+        assert found[("data", cycle)] < 5000
+    assert 30000 <= found[("null", 2)] < 35000
+    for cycle in (1, 3, 4):
+        assert found[("null", cycle)] < 5000
 
     # just within and just past the bound
-    longest = max(found.values())
-    cycle = max(key for key, value in found.items() if value == longest)[1]
-    within = vvp(out, stimulus, slow, f"+bound={longest}")
+    within = vvp(out, stimulus, slow, f"+bound={found[('null', 2)]}")
     assert within.stdout.splitlines()[-1] == "end 4"
-    past = vvp(out, stimulus, slow, f"+bound={longest - 1}")
-    assert past.stdout.splitlines()[-1] == f"timeout {cycle} 3"
+    past = vvp(out, stimulus, slow, f"+bound={found[('null', 2)] - 1}")
+    assert past.stdout.splitlines()[-1] == "timeout 2 3"
+
+
+# A row with fewer delays than its events stops the bench.
+def test_short_row_stops_the_bench(random_run, tmp_path):
+    base, result = random_run
+    out = base / "out"
+    rows = read_table(out / "probe.dly")
+    address, entries = rows["u_done_done.O"]
+    rows["u_done_done.O"] = (address, entries[:3])
+    table = tmp_path / "short.dly"
+    write_table(table, rows)
+    run = vvp(out, f"+stimulus={out / 'probe.stim'}", f"+delays={table}", "+bound=100000")
+    assert run.stdout.splitlines()[-1] == f"error no delay for event 3 of row {INSTANCES - 1}"
+
+
+# The stage alone, on a table of its own: a pulse of 50 ps whose rise draws
+# 1 ns and whose fall draws 10 ps comes out in order and 10 ps wide, where
+# an inertial delay would drop it. The next event takes its own delay again.
+def test_stage_passes_a_short_pulse_in_order(random_run, tmp_path):
+    base, result = random_run
+    bench = (base / "out" / "bench.v").read_text()
+    stage = re.search(r"^module icarus_delay .*?^endmodule$", bench, re.MULTILINE | re.DOTALL)[0]
+    size = re.search(r"reg +\[11:0\] delays \[0:(\d+)\];", bench)[1]
+    top = tmp_path / "pulse.v"
+    top.write_text(f"""`timescale 1ps / 1ps
+module icarus_bench;
+    reg  [11:0] delays [0:{size}];
+    reg  i;
+    wire o;
+    icarus_delay stage (.i(i), .o(o));
+    always @(o) $display("%0d %b", $time, o);
+    initial begin
+        delays[0] = 1; delays[1] = 100; delays[2] = 1; delays[3] = 5;
+        #1 i = 0;
+        #99 i = 1;
+        #50 i = 0;
+        #2000 i = 1;
+        #2000 $finish(0);
+    end
+endmodule
+{stage}
+""")
+    program = tmp_path / "pulse.vvp"
+    compiled = subprocess.run(["iverilog", "-o", str(program), str(top)],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0 and compiled.stdout + compiled.stderr == ""
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=60)
+    assert run.stdout.splitlines() == ["11 0", "1100 1", "1110 0", "2200 1"]
 
 
 # ------------------------------------------------------------------------------
