@@ -18,10 +18,11 @@ starts.
 
 The findings, their failing cases and where each is covered are listed in
 the table below. R14 to R18 come from a second review, of the plan as
-changed after step 1. P1 was found while the architecture was written and
-is kept here with the rest. A covering test that belongs to a later step stands
-as a row in ``signoff/pending`` until that step adds it, and CI prints the
-list.
+changed after step 1, and R22 from a third, after step 3. P1 was found while
+the architecture was written, and P2 and P3 by probes of the landed cells.
+They are kept here with the rest. A covering test that belongs to a later
+step stands as a row in ``signoff/pending`` until that step adds it, and CI
+prints the list.
 
 .. list-table::
    :header-rows: 1
@@ -140,15 +141,21 @@ list.
    * - R11
      - high
      - The hold rows passed with no keeper at all. A g22x1 with its keeper
-       removed from Z held 1.00 of the supply for 1 us at tt, ss, ff and sf,
-       because the stored node drifts only about 15 mV in 1 us.
-     - Each hold state lasts 100 us, in which a node with no keeper drifts
-       well past 10 % at ss and 100 C. A keeper-removed fault shows that the
-       bench detects the loss.
-     - ``benches/hold.sp`` (step 2). The keeper-removed fault is not
-       caught: with the keeper cut from Z, O held 0.992 of its rail or
-       better at tt and ss for 100 us. It is listed as a miss in
-       ``signoff/pending`` and ``tests/test_benches.py``.
+       removed from Z held 1.00 of the supply for 1 us at tt, ss, ff and sf.
+       The 100 us hold that replaced it passed the same cell too, with 0.992
+       to 0.997 of the level at all five corners, because the worst figure
+       of the transient is the coupling dip at the input move, and the
+       stored node does not drift past the output inverter's trip point in
+       100 us. The drift past 10 % at ss that the first fix relied on was
+       an estimate and was wrong.
+     - Each hold state also gets a DC hold level, read at the end of a
+       settling transient to 1000 s (R22). With the keeper cut, Z settles at
+       a level set by the inputs alone, and O lost the held low state at tt
+       (0.006 of its level) and the held high state at ss (0.000). The good
+       g22x1 holds 1.000 at both.
+     - ``[[fault]]`` entries ``g22x1_keeper_removed_hold0`` and
+       ``g22x1_keeper_removed_hold1`` in ``signoff/obthr12.toml``, and
+       ``test_no_keeper_fails_hold`` in ``tests/test_benches.py``
    * - R12
      - high
      - The planned feedback-cut patch left the keeper gate on a net of its
@@ -230,6 +237,28 @@ list.
      - One table of measured figures with its set-up, in architecture
        section 2.3.
      - None needed
+   * - R22
+     - low
+     - A DC hold with ``.nodeset`` holds every state while the first Newton
+       solve converges, but under gmin stepping (forced by ``.option
+       noopiter``) all eight hold0 instances of a good cell landed at
+       O = vdd, and ``signoff sim`` printed the figure with only a note.
+       The ``.dc`` sweep planned as a continuation is none under
+       ``signoff``: in the HSPICE compatibility mode in which it runs the
+       kit's models, ngspice solves every ``.dc`` point from fresh junction
+       voltages. At ss, 7 of 30 mismatch samples then fell back to gmin
+       stepping at every point and landed hold0 at O = vdd.
+     - The DC hold level is read at the end of a second transient, to
+       1000 s, with steps that start at picoseconds and grow. Every step
+       starts from the one before, and a step that fails to converge is
+       retried shorter, so the held state is never released. Its levels
+       for a cell with no keeper equal those of an operating point within
+       1 % of the supply, and for the keeper-removed g22x1 the ``.dc``
+       levels of ngspice's default mode (1.7884 and 1.7973 V at tt).
+     - ``test_forced_gmin_stepping_keeps_the_hold`` and
+       ``test_no_keeper_fails_hold`` in ``tests/test_benches.py``; the
+       ``*_mismatch`` hold rows of ``signoff/obthr12.toml``, 30 samples at
+       tt and ss
    * - P1
      - high
      - The specification starts NMOS widths at 0.36 um, but the kit's
@@ -239,6 +268,28 @@ list.
        is kept as a pending row until the kit gains a model.
      - Row ``template:nmos_min_width`` in ``signoff/pending`` and the size
        test (step 1)
+   * - P2
+     - high
+     - The hold bench passed g22x1 with its keeper cut from Z at all five
+       corners, with 0.992 to 0.997 of the level over 100 us. At DC the same
+       cell lost one held state at every corner.
+     - A DC hold level for each hold state (R11, R22), and ``[[fault]]``
+       entries for the keeper-removed patch on each hold row that it fails.
+     - ``g22x1_keeper_removed_hold0`` (fails at tt) and
+       ``g22x1_keeper_removed_hold1`` (fails at ss)
+   * - P3
+     - medium
+     - With 30 mismatch samples, 3 of g33x1_hold0 at ss lost their state by
+       trapezoidal ringing: 1 us steps, O and Z alternating by 0.09 mV a
+       step, and the floating stack nodes swinging up to 1.76 V. Each held
+       0.9877 with ``method=gear``. ``signoff/keeper.toml`` ran at
+       ngspice's default gmin.
+     - Every configuration gives ngspice ``method=gear`` and ``gmin=1e-15``,
+       as the characteriser does. The hold and flip rows run again with
+       ``samples = 30``, and every sample must hold and flip.
+     - ``[spice]`` of ``signoff/obthr12.toml`` and ``signoff/keeper.toml``;
+       their ``*_mismatch`` rows at tt and ss (hold) and at five corners
+       (flip)
 
 3 Found during the work
 ======================

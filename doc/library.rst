@@ -152,14 +152,34 @@ limiters from Z to the rails cut the energy drawn from VPWR from 73 fJ to
 56 fJ a cycle, against 39 fJ with no keeper at all. That run edited the netlist of ``signoff extract`` by hand and
 is not kept in the project.
 
-The keeper is checked at every corner by two benches generated from the
-cell table. ``benches/flip.sp`` flips O from each hold state through the
-weakest set or reset path against the keeper, with 5 fF on O and 0.1 ns
-ramps. ``benches/hold.sp`` holds each hold state for 100 us from either
-output level. The figures of the last ``signoff run`` of
-``signoff/keeper.toml`` and ``signoff/obthr12.toml`` are given below, with
-the limits of 5 ns and 0.9 of the supply. The hold rows are locked at tt and
-ss only.
+The keeper is checked by two benches generated from the cell table.
+``benches/flip.sp`` flips O from each hold state through the weakest set or
+reset path against the keeper, with 5 fF on O and 0.1 ns ramps, at tt, ss,
+ff, sf and fs. ``benches/hold.sp`` moves each instance from all inputs high
+or all inputs low into one hold state and runs two transients at tt and ss.
+The first records the worst O over 100 us. The second runs to 1000 s, with
+steps that start at picoseconds and grow, and its end value is the DC hold
+level, which a stored node with no keeper also reaches. Each hold figure is
+the worst share of the held level over the hold states and both runs.
+
+The DC level is taken from a settling transient and not from ``.dc`` or
+``.op``. ``signoff`` runs the kit's models in ngspice's HSPICE compatibility
+mode, in which every ``.dc`` point is solved from fresh junction voltages.
+When that solve fails, ngspice falls back to gmin stepping, which releases
+the held state. A ``.dc`` sweep from the set or reset state did so at every
+point in 7 of 30 mismatch samples at ss and landed hold0 at O = vdd. A
+transient step starts from the previous step and is retried shorter when it
+fails to converge, so the state is kept.
+
+Every configuration runs ngspice with ``method=gear`` and ``gmin=1e-15``, as
+the characteriser does. With the default trapezoidal method, the 1 us steps
+of the 100 us hold rang until the floating stack nodes flipped g33x1 in 3 of
+30 samples at ss. The hold and flip rows also run over 30 mismatch samples
+(the ``*_mismatch`` rows), in which every sample must hold and flip. The
+figures below come from ``signoff sim`` of ``signoff/keeper.toml`` and
+``signoff/obthr12.toml`` (nominal, and the worst of 30 samples), with the
+limits of 5 ns and 0.9 of the supply. The hold rows are locked at tt and ss
+only.
 
 .. list-table::
    :header-rows: 1
@@ -200,27 +220,45 @@ ss only.
      - 0.610
      - 0.385
      - 5
+   * - slowest flip, 30 samples (ns)
+     - 0.547
+     - 0.755
+     - 0.598
+     - 0.795
+     - 0.447
+     - 5
    * - g22x1 hold1, hold0
-     - 0.991, 0.993
-     - 0.987, 0.989
+     - 0.990, 0.993
+     - 0.986, 0.990
      - not run
      - not run
      - not run
      - 0.9
    * - g33x1 hold1, hold0
-     - 0.990, 0.991
-     - 0.987, 0.987
+     - 0.990, 0.992
+     - 0.986, 0.988
+     - not run
+     - not run
+     - not run
+     - 0.9
+   * - worst hold, 30 samples
+     - 0.989
+     - 0.985
      - not run
      - not run
      - not run
      - 0.9
 
-The hold bench does not see a keeper that is cut from Z. Z then drifts too
-little in 100 us to move O past the output inverter, and O stays above 0.99
-of its rail at tt and ss. The fault is kept in ``tests/faults/`` and listed
-as a miss in ``signoff/pending``. A keeper whose input is cut from O and tied
-to VGND is caught, because the PMOS keeper then pulls Z up in the hold-1
-states.
+The worst figure of the 100 us transient is the coupling dip at the input
+move, and the DC level of a good cell is the full rail (1.000 of the held
+level at tt and ss). A g22x1 whose keeper is cut from Z
+(``tests/faults/g22x1_keeper_removed.patch``) holds 0.992 to 0.997 of its
+level through the 100 us transient, but at DC its Z settles at a level set
+by the inputs alone. O then keeps only 0.006 of the held low level at tt and
+0.000 of the held high level at ss, so the fault fails ``g22x1_hold0`` at tt
+and ``g22x1_hold1`` at ss. A keeper whose input is cut from O and tied to
+VGND fails ``g22x1_hold1``, because the PMOS keeper then pulls Z up in the
+hold-1 states.
 
 4 Characterisation
 ==================
@@ -521,18 +559,24 @@ those of the runs listed.
        done rises, done falls after NULL
      - 256 of 256 pairs right
    * - ``make check-icarus``, random
-     - every cell instance gets its own rise and fall delay of 10 to
-       1000 ps by SDF, 200 seeds of 150 DATA-NULL cycles with random words,
-       input orders and gaps; eq never on both rails, eq right when done
-       rises, every net of the comparator low when done falls
+     - every output event of every cell instance draws its own delay of 10
+       to 1000 ps, in event order, from a table that the seed fixes; 200
+       seeds of 150 DATA-NULL cycles with random words, input orders and
+       gaps; eq never on both rails, eq right when done rises, every net of
+       the comparator low when done falls
      - 0 failures; the comparator without vy
-       (``tests/cases/cmp4_dr_novy.v``) fails 18 of the 200 seeds
+       (``tests/cases/cmp4_dr_novy.v``) fails 43 of the 200 seeds
    * - ``make check-loads``
      - ``tcl/block/loads.tcl``: wire capacitance from the SPEF plus the
        Liberty capacitance of every input on the net, and one g22x1 input
        outside each output port, against the driver's load axis
      - 1.91 to 7.31 fF at tt, 1.86 to 7.22 fF at ss, inside 0.5 to 100 fF
 
-The comparator without vy fails only when a y_1 fall is slower than a
-validity gate and two C-elements falling in series, because each cell keeps
-one rise and one fall delay for a whole seed.
+Each cell output passes through a delay stage of the testbench, which
+schedules every change after the next delay of its row as a transport delay,
+so no later change cancels it and a pulse is never swallowed. In two runs of
+1000 seeds from 20261221 made for this change, the comparator without vy
+failed 57 seeds with one rise and one fall delay fixed for each instance
+over a whole seed, and 204 with a delay drawn for every event. The
+comparator with vy passed all 1000. Every failure leaves y_1 high when done falls, on a word pair that
+differs only in bit 3.

@@ -16,7 +16,8 @@ GENERATOR = ROOT / "tcl" / "bench" / "decks.tcl"
 MODELS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
           / "sky130A/libs.tech/combined/sky130.lib.spice")
 
-# ss corner of the specification
+# tt and ss corners of the specification
+TT = {"process": "tt", "vdd": 1.8, "temp": 25}
 SS = {"process": "ss", "vdd": 1.6, "temp": 100}
 
 # Threshold and weights, written apart from tcl/cells.tcl
@@ -86,7 +87,7 @@ def instances(deck):
 # Input levels of an instance at a time (ns), from its sources
 def levels_at(deck, instance, time):
     levels = {}
-    for pin, value in re.findall(rf"^v{instance}_(\w+) {instance}_\w+ 0 (.+)$",
+    for pin, value in re.findall(rf"^v{instance}_([a-d]) {instance}_\1 0 (.+)$",
                                  deck, re.MULTILINE):
         wave = re.fullmatch(r"pwl\((.*)\)", value)
         points = wave.group(1).split() if wave else ["0", value]
@@ -117,25 +118,33 @@ def expected_hold_states(cell):
     return states
 
 
-def run_ngspice(tmp_path, deck_text, netlist, corner=SS):
+# The simulator options of signoff/obthr12.toml and signoff/keeper.toml
+OPTIONS = "method=gear gmin=1e-15"
+
+
+def run_ngspice(tmp_path, deck_text, netlist, corner=SS, options=OPTIONS):
     title, body = deck_text.split("\n", 1)
     deck = tmp_path / "run.sp"
     deck.write_text("\n".join([
         title,
         f".lib {MODELS} {corner['process']}",
         f".temp {corner['temp']}",
+        f".option {options}",
         f".param vdd={corner['vdd']}",
         f".include {netlist}",
         body]))
+    # The HSPICE compatibility mode in which signoff runs the kit's models
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "Compatibility modes selected: hs a" in result.stdout
     return result.stdout + result.stderr
 
 
 def figures(log):
     values = {}
-    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", log, re.MULTILINE):
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", log, re.MULTILINE):
         values[name] = value
     return values
 
@@ -288,8 +297,24 @@ def test_hold_instances_start_at_a_rail_and_end_in_a_hold_state(tmp_path, cell):
         assert is_hold_state(cell, last), name
         assert "".join(str(last[pin]) for pin in pins) == state
         seen[start].append(state)
-        assert f".meas tran {name} {'min' if start == '1' else 'max'} v({name}_O)" in deck
+        assert f"meas tran {name} {'min' if start == '1' else 'max'} v({name}_O)" in deck
     assert sorted(seen["1"]) == sorted(seen["0"]) == expected_hold_states(cell)
+
+
+# The settling run reads every hold instance at its end, after picosecond
+# first steps, so the move at 1 ns is resolved.
+def test_settling_run_reads_every_hold_instance(tmp_path):
+    deck = generated(tmp_path, "hold", "g22x1", "g33x1")
+    runs = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.MULTILINE)
+    assert runs == [("10p", "100.001u", "1u"), ("10p", "1000", "1")]
+    names = instances(deck)
+    assert len(names) == INSTANCES["g22x1"][0] + INSTANCES["g33x1"][0]
+    for name in names:
+        assert f"meas tran {name}_settled find v({name}_O) at=1000" in deck
+        cell, start = re.fullmatch(r"(g\w+?)_hold([01])_[01]+", name).groups()
+        compose = re.search(rf"^compose {cell}_hold{start}_cases values (.*)$", deck,
+                            re.MULTILINE)
+        assert f"$&tran1.{name} $&{name}_settled" in compose.group(1)
 
 
 @pytest.mark.parametrize("cell", ["g22x1", "g33x1", "g23x1", "g24w2x1"])
@@ -355,6 +380,36 @@ def test_worst_case_is_picked_in_any_order(tmp_path, levels):
     assert number(values, "greatest") == pytest.approx(1 - max(levels) / 1.6, rel=1e-4)
 
 
+# The hold figures pick from transient and DC cases held in two plots, so
+# the pick is checked with the worst in each plot and in each place.
+@pytest.mark.parametrize("levels", [
+    ((0.4, 0.9), (1.3, 1.1)),
+    ((1.3, 0.9), (1.1, 0.4)),
+    ((0.9, 1.3), (0.4, 1.1)),
+    ((1.1, 1.3), (0.9, 0.4)),
+])
+def test_hold_figure_picks_the_worst_over_both_plots(tmp_path, levels):
+    (first, second), (third, fourth) = levels
+    names = ["tran1.case0", "tran1.case1", "case2", "case3"]
+    result = tcl_script(tmp_path, f"""
+        puts [join [decks::hold_figure least 1 {{{' '.join(names)}}}] \\n]
+        puts [join [decks::hold_figure greatest 0 {{{' '.join(names)}}}] \\n]""")
+    assert result.returncode == 0, result.stderr
+    lines = ["* worst case pick over two plots", "vsupply vdd 0 1.6",
+             "rsupply vdd 0 1k", ".control", "set num_threads=1",
+             "tran 1n 2n", f"let case0 = {first}", f"let case1 = {second}",
+             "tran 1n 2n", f"let case2 = {third}", f"let case3 = {fourth}",
+             "let supply = v(vdd)[0]", result.stdout, ".endc", ".end"]
+    (tmp_path / "pick.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "pick.sp"], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=60)
+    assert "Error" not in run.stdout + run.stderr
+    values = figures(run.stdout)
+    every = (first, second, third, fourth)
+    assert number(values, "least") == pytest.approx(min(every) / 1.6, rel=1e-4)
+    assert number(values, "greatest") == pytest.approx(1 - max(every) / 1.6, rel=1e-4)
+
+
 # ==============================================================================
 # Decks in ngspice at ss, on schematics and cases
 # ==============================================================================
@@ -365,11 +420,15 @@ def test_schematic_g22x1_holds_and_flips(tmp_path):
     assert "Error" not in log
     values = figures(log)
     for start, pick in (("1", min), ("0", max)):
-        cases = [number(values, f"g22x1_hold{start}_{state}") for state in ("01", "10")]
+        cases = [number(values, f"g22x1_hold{start}_{state}{run}")
+                 for state in ("01", "10") for run in ("", "_settled")]
         figure = number(values, f"g22x1_hold{start}")
         worst = pick(cases) / SS["vdd"]
         assert figure == pytest.approx(worst if start == "1" else 1 - worst, rel=1e-4)
         assert figure > 0.9
+        for state in ("01", "10"):
+            level = number(values, f"g22x1_hold{start}_{state}_settled") / SS["vdd"]
+            assert level == pytest.approx(float(start), abs=1e-3)
 
     log = run_ngspice(tmp_path, generated(tmp_path, "flip", "g22x1"),
                       ROOT / "cdl" / "g22x1.cdl")
@@ -390,17 +449,71 @@ def test_keeper_cut_from_o_fails_hold1(tmp_path):
     assert number(values, "g22x1_hold0") > 0.9
 
 
-# Miss: at ss and 100 C the node Z of a g22x1 with no keeper drifts about
-# 0.4 V in the 100 us hold, but O moves by under 1 % of the supply, because
-# Z has not reached the output inverter's trip point. O flips only after
-# 200 to 500 us (hold1, state 01) and 500 us to 1 ms (hold0, state 10).
-@pytest.mark.xfail(strict=True, reason="miss: a g22x1 with no keeper holds O "
-                   "within 1 % for 100 us at ss, so the hold figure passes")
-def test_no_keeper_fails_hold(tmp_path):
+# O of a g22x1 with no keeper at each hold state, by an operating point.
+# With nothing to hold, Z has one DC level, so this second simulation needs
+# no continuation.
+def operating_levels(tmp_path, corner):
+    lines = ["* g22x1 with no keeper at its hold states", "vsupply vdd 0 {vdd}"]
+    for state in ("01", "10"):
+        lines.append(f"x{state} a{state} b{state} 0 0 vdd vdd o{state} g22x1")
+        for pin, bit in zip("ab", state):
+            lines.append(f"v{pin}{state} {pin}{state} 0 {'{vdd}' if bit == '1' else 0}")
+    lines += [".control", "set num_threads=1", "op",
+              'echo "level01 = $&v(o01)"', 'echo "level10 = $&v(o10)"', ".endc", ".end"]
+    values = figures(run_ngspice(tmp_path, "\n".join(lines) + "\n",
+                                 CASES / "bench_g22x1_no_keeper.sp", corner))
+    return {state: number(values, f"level{state}") for state in ("01", "10")}
+
+
+# With no keeper, Z sits between two off stacks at a level that the inputs
+# set. The transient still holds within 1 % for 100 us, but the settled run
+# loses a held state, and its levels are those of the operating point.
+@pytest.mark.parametrize("corner", [TT, SS], ids=["tt", "ss"])
+def test_no_keeper_fails_hold(tmp_path, corner):
     log = run_ngspice(tmp_path, generated(tmp_path, "hold", "g22x1"),
-                      CASES / "bench_g22x1_no_keeper.sp")
+                      CASES / "bench_g22x1_no_keeper.sp", corner)
+    assert "Error" not in log
     values = figures(log)
-    assert min(number(values, "g22x1_hold1"), number(values, "g22x1_hold0")) < 0.9
+    assert min(number(values, "g22x1_hold1"), number(values, "g22x1_hold0")) < 0.1
+
+    vdd = corner["vdd"]
+    levels = operating_levels(tmp_path, corner)
+    for state in ("01", "10"):
+        assert number(values, f"g22x1_hold1_{state}") / vdd > 0.98
+        assert number(values, f"g22x1_hold0_{state}") / vdd < 0.02
+        for start in ("1", "0"):
+            settled = number(values, f"g22x1_hold{start}_{state}_settled")
+            assert settled == pytest.approx(levels[state], abs=0.01 * vdd), (start, state)
+
+
+# noopiter skips the first Newton solve of an operating point and goes
+# straight to gmin stepping, which releases any .nodeset. Both transients
+# start from the unique set or reset state and carry it into the hold
+# state, so the figures must not move.
+@pytest.mark.parametrize("corner", [TT, SS], ids=["tt", "ss"])
+def test_forced_gmin_stepping_keeps_the_hold(tmp_path, corner):
+    cells = ("g22x1", "g33x1")
+    deck = generated(tmp_path, "hold", *cells)
+    netlist = tmp_path / "cells.cdl"
+    netlist.write_text("".join((ROOT / "cdl" / f"{cell}.cdl").read_text() for cell in cells))
+    plain = run_ngspice(tmp_path, deck, netlist, corner)
+    forced = run_ngspice(tmp_path, deck, netlist, corner, OPTIONS + " noopiter")
+    assert "Error" not in plain + forced
+    assert plain.count("Starting dynamic gmin stepping") == 0
+    assert forced.count("Starting dynamic gmin stepping") == 2
+
+    before, after = figures(plain), figures(forced)
+    for cell in cells:
+        names = [name for name in before if name.startswith(f"{cell}_hold")]
+        assert len(names) == 2 + 4 * len(expected_hold_states(cell))
+        for name in names:
+            assert number(after, name) == pytest.approx(number(before, name), abs=1e-4), name
+            if name.endswith("_settled"):
+                start = re.fullmatch(rf"{cell}_hold([01])_[01]+_settled", name).group(1)
+                assert number(after, name) / corner["vdd"] == pytest.approx(int(start),
+                                                                             abs=1e-3)
+        assert number(after, f"{cell}_hold1") > 0.98
+        assert number(after, f"{cell}_hold0") > 0.98
 
 
 @pytest.mark.parametrize("side, figure", [("nmos", "g22x1_reset_ns"),

@@ -11,10 +11,12 @@ namespace eval decks {
     variable ramp_ns      0.1
     variable hold_us      100
     variable hold_step_us 1
+    variable settle_s      1000
+    variable settle_step_s 1
 
     # Flip bench
     variable flip_ns      6
-    variable after_ns     50
+    variable after_ns     10
     variable load_ff      5
     variable flip_step_ps 10
 }
@@ -189,10 +191,25 @@ proc decks::control {stop step} {
 # Hold bench
 # ==============================================================================
 
+# The worst of the cases, from vectors of the current plot or plot.vector
+proc decks::hold_figure {figure start names} {
+    set values [lmap name $names {string cat {$&} $name}]
+    set lines [list "compose ${figure}_cases values [join $values]"]
+    if {$start} {
+        lappend lines "let $figure = vecmin(${figure}_cases)/supply"
+    } else {
+        lappend lines "let $figure = 1 - vecmax(${figure}_cases)/supply"
+    }
+    lappend lines "echo \"$figure = \$&$figure\""
+    return $lines
+}
+
 proc decks::hold_deck {cells} {
     variable move_ns
     variable hold_us
     variable hold_step_us
+    variable settle_s
+    variable settle_step_s
 
     set end [expr {$move_ns / 1000.0 + $hold_us}]
     set stop ${end}u
@@ -200,10 +217,22 @@ proc decks::hold_deck {cells} {
     lappend lines \
         "" \
         "* Each instance starts with every input high (O = 1) or every input low" \
-        "* (O = 0), moves to one hold state at $move_ns ns and stays there for $hold_us us." \
-        "* The window measured runs from the start of the move (${move_ns} ns) to the" \
-        "* end ($end us), so the edge of the move is inside it."
+        "* (O = 0) and moves to one hold state at $move_ns ns. The first transient" \
+        "* measures O from the start of the move to $end us, so the edge of the" \
+        "* move is inside the window. The second runs to $settle_s s, where even a node" \
+        "* with no keeper has settled, and reads O at its end as the DC hold level." \
+        "*" \
+        "* The DC level comes from a settling transient, not from .dc or .op. In" \
+        "* HSPICE compatibility mode ngspice solves every .dc point from fresh" \
+        "* junction voltages and falls back to gmin stepping, which drops the held" \
+        "* state. A transient step always starts from the step before, and one that" \
+        "* fails to converge is retried with a shorter step. The settling run starts" \
+        "* with steps of picoseconds, so the move is resolved, because a first step" \
+        "* that jumps over the move can land a good cell in its other state."
 
+    set hold_measures {}
+    set settle_measures {}
+    set figures {}
     foreach cell $cells {
         set states [hold_states $cell]
         lappend lines {*}[section "$cell, [llength $states] hold states"]
@@ -212,7 +241,7 @@ proc decks::hold_deck {cells} {
             if {$start == 0} {
                 lappend lines ""
             }
-            set measures {}
+            set names {}
             foreach state $states {
                 set name ${cell}_hold${start}_$state
                 set levels {}
@@ -220,20 +249,25 @@ proc decks::hold_deck {cells} {
                     dict set levels $pin [list 0 $start $move_ns $bit]
                 }
                 lappend lines {*}[instance $name $cell $levels]
+
                 set kind [expr {$start ? "min" : "max"}]
-                lappend lines ".meas tran $name $kind v(${name}_O) from=${move_ns}n to=$stop"
-                lappend measures $name
+                lappend hold_measures "meas tran $name $kind v(${name}_O) from=${move_ns}n to=$stop"
+                lappend settle_measures "meas tran ${name}_settled find v(${name}_O) at=$settle_s"
+                lappend names tran1.$name ${name}_settled
             }
-            if {$start} {
-                set figure "[nested min $measures]/vdd"
-            } else {
-                set figure "1 - [nested max $measures]/vdd"
-            }
-            lappend lines ".meas tran ${cell}_hold$start param='$figure'"
+            lappend figures ${cell}_hold$start $start $names
         }
     }
 
-    lappend lines {*}[control $stop ${hold_step_us}u]
+    lappend lines "" ".control" "set num_threads=1" "" "tran 10p $stop 0 ${hold_step_us}u"
+    lappend lines {*}$hold_measures
+    lappend lines "" "tran 10p $settle_s 0 $settle_step_s"
+    lappend lines {*}$settle_measures
+    lappend lines "" "let supply = v(vdd)\[0\]"
+    foreach {figure start names} $figures {
+        lappend lines {*}[hold_figure $figure $start $names]
+    }
+    lappend lines ".endc" "" ".end"
     return [join $lines \n]\n
 }
 
