@@ -244,7 +244,7 @@ $(VENV)/bin/pytest:
 	$(VENV)/bin/pip install --quiet pytest
 
 test: venv
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider --durations=10 tests
 
 clean:
 	rm -rf build

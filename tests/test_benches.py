@@ -122,19 +122,39 @@ def expected_hold_states(cell):
 OPTIONS = "method=gear gmin=1e-15"
 
 
+# The lines of one section of the kit's combined models, with its files
+# included one by one as signoff's decks do. Read so, the models load several
+# times faster than through .lib.
+def model_lines(process):
+    lines = []
+    inside = False
+    for line in MODELS.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", process]:
+            inside = True
+        elif words[:2] == [".endl", process]:
+            break
+        elif inside and words[:1] == [".include"]:
+            lines.append(f".include {MODELS.parent / words[1].strip(chr(34))}")
+        elif inside and words[:1] == [".param"]:
+            lines.append(line)
+    assert inside and len(lines) > 10, f"no section {process} in {MODELS}"
+    return lines
+
+
 def run_ngspice(tmp_path, deck_text, netlist, corner=SS, options=OPTIONS):
     title, body = deck_text.split("\n", 1)
     deck = tmp_path / "run.sp"
     deck.write_text("\n".join([
         title,
-        f".lib {MODELS} {corner['process']}",
+        *model_lines(corner["process"]),
         f".temp {corner['temp']}",
         f".option {options}",
         f".param vdd={corner['vdd']}",
         f".include {netlist}",
         body]))
     # The HSPICE compatibility mode in which signoff runs the kit's models
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
