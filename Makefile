@@ -52,6 +52,11 @@ BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp
 BUILT_BLOCKS  := build/block/xor_dr.v build/block/xor_dr.cdl
 ROUTED        := $(addprefix build/block/cmp4_dr/,6_final.odb 6_final.def 6_final.v \
                                                   6_final.spef 6_final.gds report.txt)
+ROUTE_SOURCES := $(BUILT_LEF) lef/obthr12_site.lef $(CELLS:%=mag/%.mag) signoff/obthr12.toml \
+                 tcl/block/route.tcl tcl/block/pnr.tcl tcl/magic/stream.tcl tcl/magic/log.tcl \
+                 tcl/magic/common.tcl tcl/cells.tcl tcl/config.tcl
+FLOW_CASES    := block_one block_three block_small block_array
+ROUTED_CASES  := $(FLOW_CASES:%=build/block/%/report.txt)
 EXTRACTED     := build/extracted/cells.stamp
 TT_LIBERTY    := build/lib/$(LIBERTY_tt).lib
 
@@ -60,10 +65,10 @@ SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl t
 CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
-.PHONY: all lef gds extract lib verilog benches blocks routed pictures views corners sizes
+.PHONY: all lef gds extract lib verilog benches blocks routed cases block pictures views corners sizes
 .PHONY: check check-icarus check-loads signoff pending test venv clean
 
-all: lef gds lib verilog benches blocks routed
+all: lef gds lib verilog benches blocks routed cases
 
 lef: $(BUILT_LEF)
 
@@ -80,6 +85,10 @@ benches: $(BUILT_BENCHES)
 blocks: $(BUILT_BLOCKS)
 
 routed: $(ROUTED)
+
+cases: $(ROUTED_CASES) $(FLOW_CASES:%=build/block/cases/%.cdl)
+
+.SECONDARY: $(FLOW_CASES:%=build/block/cases/%.v) $(FLOW_CASES:%=build/block/cases/%.cdl)
 
 # ------------------------------------------------------------------------------
 # Magic views, one process a cell so that make -j runs them side by side
@@ -144,10 +153,24 @@ $(BUILT_BLOCKS) &: tests/fixtures/xor_delay_run.blif tcl/block/blif2v.tcl tcl/ce
 
 # The comparator is placed, routed and streamed in one run, which reads
 # the built LEF and layouts but no Liberty.
-$(ROUTED) &: block/cmp4_dr.v build/block/xor_dr.v $(BUILT_LEF) lef/obthr12_site.lef \
-             $(CELLS:%=mag/%.mag) signoff/obthr12.toml tcl/block/route.tcl tcl/block/pnr.tcl \
-             tcl/magic/stream.tcl tcl/magic/log.tcl tcl/magic/common.tcl tcl/cells.tcl tcl/config.tcl
+$(ROUTED) &: block/cmp4_dr.v build/block/xor_dr.v $(ROUTE_SOURCES)
 	tclsh tcl/block/route.tcl cmp4_dr build/block/cmp4_dr block/cmp4_dr.v build/block/xor_dr.v
+
+# Netlists of the flow's own cases, written here in BLIF, each routed alone
+# and signed off by signoff/blocks.toml.
+build/block/cases/%.v build/block/cases/%.cdl: tests/cases/%.blif tcl/block/blif2v.tcl \
+        tcl/cells.tcl tcl/config.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
+	tclsh tcl/block/blif2v.tcl $< $* build/block/cases
+
+build/block/%/report.txt: build/block/cases/%.v $(ROUTE_SOURCES)
+	tclsh tcl/block/route.tcl $* build/block/$* $<
+
+# A user's netlist of library cells, placed, routed and streamed into
+# build/block/TOP/: make block TOP=name NETLIST="file ..."
+block: $(ROUTE_SOURCES)
+	@if [ -z "$(TOP)" ] || [ -z "$(NETLIST)" ]; then \
+	    echo "usage: make block TOP=name NETLIST=\"file ...\""; exit 2; fi
+	tclsh tcl/block/route.tcl $(TOP) build/block/$(TOP) $(NETLIST)
 
 # Picture of the routed block, not in CI
 pictures: build/pictures/cmp4_dr.png

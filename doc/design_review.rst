@@ -18,11 +18,11 @@ starts.
 
 The findings, their failing cases and where each is covered are listed in
 the table below. R14 to R18 come from a second review, of the plan as
-changed after step 1, and R22 from a third, after step 3. P1 was found while
-the architecture was written, and P2 and P3 by probes of the landed cells.
-They are kept here with the rest. A covering test that belongs to a later
-step stands as a row in ``signoff/pending`` until that step adds it, and CI
-prints the list.
+changed after step 1, and R20 and R22 from a third, after step 3. P1 was
+found while the architecture was written, and P2 and P3 by probes of the
+landed cells. They are kept here with the rest. A covering test that belongs
+to a later step stands as a row in ``signoff/pending`` until that step adds
+it, and CI prints the list.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,29 @@ prints the list.
      - One table of measured figures with its set-up, in architecture
        section 2.3.
      - None needed
+   * - R20
+     - medium
+     - The block flow took a fixed placement density (utilisation plus
+       0.1) and a core from the cells alone. Blocks of one and three cells
+       stopped at PDN-0108, with met4 straps 0.335 um apart the wrong way
+       and 0.24 um apart against the 0.30 um rule. The three-cell core
+       rounded down to 30.0 um2 for 33.8 um2 of cells (GPL-0301). A one-cell
+       block routed with no tap, because ``tapcell`` puts the first tap of
+       a row one tap distance from its start. A 19-cell block needed 0.7018
+       after its ten taps and the placer's pin padding, over the fixed 0.70
+       (GPL-0302).
+     - ``tcl/block/pnr.tcl`` sizes the core from the cells and the taps
+       that ``tapcell`` will add, in whole rows, each row at least the
+       widest cell and two taps wide and longer than one tap distance. The
+       placement density is what cells and taps fill after ``tapcell``
+       plus 0.1, and a density above 1 is refused. A row without a tap
+       stops the flow. The met4 strap pitch is never below 3.8 um.
+     - ``tests/test_route.py`` on ``tests/cases/block_one.blif``,
+       ``block_three``, ``block_small`` (19 cells) and ``block_array`` (160
+       cells in ten submodules), routed by ``make cases`` and signed off by
+       ``signoff/blocks.toml``; the patches
+       ``tests/faults/pnr_rows_without_taps.patch`` and
+       ``route_density_above_one.patch``
    * - R22
      - low
      - A DC hold with ``.nodeset`` holds every state while the first Newton

@@ -476,12 +476,14 @@ marks the completion detector.
 6.3 Placement and routing
 -------------------------
 
-``tcl/block/route.tcl`` runs ``tcl/block/pnr.tcl`` in OpenROAD and then
+``tcl/block/route.tcl`` places, routes and streams any netlist of library
+cells. It runs ``tcl/block/pnr.tcl`` in OpenROAD and then
 ``tcl/magic/stream.tcl`` in Magic, which writes the GDS from the DEF and the
 cells' own layouts. It checks both logs, fails on an error, an unknown
-warning or a routing violation left after the last iteration, and moves
-the database, DEF, netlist, SPEF, GDS and a short report into
-``build/block/cmp4_dr/`` only when both runs are clean. No Liberty is read,
+warning or a routing violation left after the last iteration, and moves the
+database, DEF, netlist, SPEF, GDS and a short report into
+``build/block/TOP/`` only when both runs are clean. ``make block TOP=name
+NETLIST="file ..."`` runs it on a user's netlist. No Liberty is read,
 because no block has a clock and nothing is timing driven. The settings are
 given below.
 
@@ -495,16 +497,23 @@ given below.
      - the kit's ``sky130_fd_sc_hd__nom.tlef``, ``lef/obthr12_site.lef`` and
        the built cell LEFs, with the tracks of the sky130hd technology LEF
    * - Floorplan
-     - square core at 60 % target utilisation, 4.08 um from the die edge,
-       pins on met2 and met3 placed after global placement
+     - a square core in whole rows, sized for cells and taps to fill 60 %
+       of it, 4.08 um from the die edge; every row at least the widest cell
+       and two taps wide, and longer than one tap distance, because
+       ``tapcell`` puts the first tap of a row that far in; pins on met2 and
+       met3 placed after global placement
    * - Taps
      - ``tapcell`` with a pitch of three g22x1 widths and one tap, 12.88 um,
        in a checkerboard (every tap position in the first and last rows),
        so every cell edge lies within 12.88 um of a tap in its own row,
-       inside the kit's 15 um
+       inside the kit's 15 um; the flow stops when a row holds no tap
+   * - Placement density
+     - the share of the core that cells and taps fill after ``tapcell``,
+       plus 0.1 for the placer's pin padding; a density above 1 is refused
    * - Power
-     - met1 rails of 0.48 um along the rows, met4 straps of 1.6 um at a
-       pitch of 27.14 um or half the core width, whichever is less
+     - met1 rails of 0.48 um along the rows, met4 straps of 1.6 um at half
+       the core width, at most 27.14 um and at least 3.8 um, which keeps
+       the straps 0.3 um apart
    * - Fill
      - ``fill2`` first, ``fill1`` in odd gaps
    * - Routing
@@ -512,9 +521,17 @@ given below.
    * - Parasitics
      - OpenRCX with the kit's ``rules.openrcx.sky130A.nom.calibre``
 
+OpenROAD names the instances of a hierarchical netlist with '/' between
+levels (``u_x0/u_z_z_0``). Magic keeps '/' as its own divider, warns once
+for every such instance and falls silent after the hundredth warning, which
+would hide any later one. ``pnr.tcl`` therefore writes a second DEF for
+Magic with '_' in place of '/', and stops if a name collides. The routed
+netlist and the SPEF keep the hierarchical names that a VCD of the netlist
+holds.
+
 The routed comparator is described below, from
 ``build/block/cmp4_dr/report.txt`` of ``make routed`` on this commit. The
-flow is deterministic, and two runs gave the same DEF.
+flow is deterministic.
 
 .. list-table::
    :header-rows: 1
@@ -525,20 +542,62 @@ flow is deterministic, and two runs gave the same DEF.
    * - Logic cells
      - 61 (38 g22x1, 3 g33x1, 11 g12x1, 9 g13x1)
    * - Taps and fillers
-     - 27 tap, 110 fill2, 27 fill1
+     - 30 tap, 157 fill2, 32 fill1
    * - Core
-     - 37.72 x 36.72 um, 1385.1 um2, 9 rows
-   * - Utilisation
-     - 66.5 % (cells and taps)
+     - 38.64 x 40.80 um, 1576.5 um2, 10 rows
+   * - Utilisation and placement density
+     - 58.8 % (cells and taps), 0.6881
    * - Wire length
-     - 843 um
+     - 766 um
    * - Run time on 8 cores
-     - 3.4 s OpenROAD, 0.7 s Magic
+     - 7.8 s OpenROAD, 1.1 s Magic
 
 ``signoff run`` judges the routed GDS in its routed check: every cell as
-drawn is used, Magic and KLayout find no DRC violation, and LVS matches 554
-devices. ``make pictures`` draws the block with KLayout into
+drawn is used, Magic and KLayout find no DRC violation, and LVS matches
+every device. ``make pictures`` draws the block with KLayout into
 ``build/pictures/cmp4_dr.png``.
+
+The flow's own cases in ``tests/cases/`` are routed by ``make cases`` and
+judged by ``signoff/blocks.toml`` (kind analog): DRC, LVS against the CDL
+that ``tcl/block/blif2v.tcl`` writes from each BLIF netlist, and a NULL
+bench (``tests/cases/blocks_null.sp``) in which every output of the
+extracted block must lie within 0.1 of the supply from VGND with every
+input low. They are listed below with the figures of their reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 12 12 12 14
+
+   * - Block
+     - Netlist
+     - Logic cells, taps
+     - Cells and taps fill
+     - Density
+     - OpenROAD
+   * - block_one
+     - one g22x1
+     - 1, 2
+     - 36.7 %
+     - 0.4667
+     - 1.5 s
+   * - block_three
+     - dual-rail AND3 with validity
+     - 3, 2
+     - 55.0 %
+     - 0.6500
+     - 2.5 s
+   * - block_small
+     - dual-rail full adder with done
+     - 19, 12
+     - 58.0 %
+     - 0.6795
+     - 3.8 s
+   * - block_array
+     - 10-bit ripple-carry adder of ten full-adder submodules
+     - 160, 81
+     - 59.4 %
+     - 0.6940
+     - 24.9 s
 
 6.4 Own checks of the comparator
 --------------------------------

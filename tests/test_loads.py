@@ -161,6 +161,9 @@ def test_outside_fails(case, net, load, axis, driver):
     ("loads_port_direction",  71,   "*P z is I here and O in *PORTS"),
     ("loads_no_axis",         109,  "cell g13x1 pin O has no table over total_output_net_capacitance"),
     ("loads_ports_only",      None, "no net has a cell driver, so nothing is judged"),
+    ("loads_cap_no_net",      91,   "capacitance to *11:1, which is a node of no net"),
+    ("loads_coupling_no_net", 91,   "capacitance to *11:2, which is a node of no net"),
+    ("loads_cap_unconnected_pin", 90, "capacitance to *6:c, which is a node of no net"),
 ])
 def test_bad_spef_fails(case, line, reason):
     spef = CASES / f"{case}.spef"

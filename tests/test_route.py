@@ -104,7 +104,7 @@ def test_garbled_netlist_fails(tmp_path):
     result = route(tmp_path, "route_garbled", "tests/cases/route_garbled.v")
     assert result.returncode == 1
     assert "no routed route_garbled" in result.stderr
-    assert "ERROR" in result.stderr or "Error" in result.stderr
+    assert "tests/cases/route_garbled.v line 6, syntax error" in result.stderr
     assert left_in(tmp_path) == []
 
 
@@ -112,6 +112,15 @@ def test_unknown_cell_fails(tmp_path):
     result = route(tmp_path, "route_unknown_cell", "tests/cases/route_unknown_cell.v")
     assert result.returncode == 1
     assert "no routed route_unknown_cell" in result.stderr
+    assert "tests/cases/route_unknown_cell.v line 6, module g44x1 not found" in result.stderr
+    assert left_in(tmp_path) == []
+
+
+def test_top_without_ports_fails(tmp_path):
+    result = route(tmp_path, "route_no_ports", "tests/cases/route_no_ports.v")
+    assert result.returncode == 1
+    assert ("[ERROR PNR] tests/cases/route_no_ports.v:2: module route_no_ports has no ports"
+            in result.stderr)
     assert left_in(tmp_path) == []
 
 
@@ -144,3 +153,141 @@ def test_missing_layout_fails(tmp_path):
     assert f"no layout: {layouts}/g13x1.mag" in result.stderr
     assert "no GDS of xor_dr" in result.stderr
     assert left_in(tmp_path) == []
+
+
+# ------------------------------------------------------------------------------
+# Core, taps and power grid of the flow's own cases
+# ------------------------------------------------------------------------------
+
+# The cases of tests/cases are routed by make into build/block, as CI does.
+CASES = ["block_one", "block_three", "block_small", "block_array"]
+
+
+def routed_case(case):
+    folder = ROOT / "build" / "block" / case
+    if not (folder / "report.txt").exists():
+        pytest.fail(f"{folder} holds no routed {case}; run make cases first")
+    return folder
+
+
+def def_units(text):
+    return float(re.search(r"UNITS DISTANCE MICRONS ([0-9]+) ;", text).group(1))
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_every_row_holds_a_tap(case):
+    text = (routed_case(case) / "6_final.def").read_text()
+    rows = {int(y) for y in re.findall(r"^ROW \S+ obthr12_site \S+ (\S+) ", text, re.MULTILINE)}
+    taps = {int(y) for y in re.findall(r"^    - \S+ tap .*?\+ (?:FIXED|PLACED) \( \S+ (\S+) \)",
+                                          text, re.MULTILINE)}
+    assert rows and rows <= taps, sorted(rows - taps)
+
+
+# pdngen refuses met4 straps closer than 0.3 um, and a pitch under twice the
+# strap width and spacing gives that.
+@pytest.mark.parametrize("case", CASES)
+def test_strap_pitch_is_at_least_3_8_um(case):
+    text = (routed_case(case) / "6_final.def").read_text()
+    units = def_units(text)
+    centres = []
+    special = text[text.index("\nSPECIALNETS "):text.index("\nEND SPECIALNETS")]
+    for net in ("VPWR", "VGND"):
+        block = re.search(rf"^    - {net} .*?;$", special, re.MULTILINE | re.DOTALL).group(0)
+        for x0, x1 in re.findall(r"met4 \d+ \+ SHAPE STRIPE \( (\d+) \d+ \) \( (\d+) \d+ \)", block):
+            if x0 == x1:
+                centres.append((int(x0) / units, net))
+    centres.sort()
+    assert {net for _, net in centres} == {"VPWR", "VGND"}
+    for (left, _), (right, _) in zip(centres, centres[1:]):
+        assert right - left >= 1.9 - 1e-6
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_density_follows_cells_and_taps(case):
+    report = (routed_case(case) / "report.txt").read_text()
+    density, filled, margin = map(float, re.search(
+        r"^density +([0-9.]+) \(cells and taps fill ([0-9.]+), margin ([0-9.]+)\)",
+        report, re.MULTILINE).groups())
+    assert density == pytest.approx(filled + margin, abs=1e-4)
+    assert density <= 1
+    assert abs(utilisation_from_lef(report) - 100 * filled) < 0.1
+
+
+# Magic's DEF reader warns once for each instance name that holds '/', and
+# the routed netlist of a block of submodules is full of them.
+def test_hierarchical_names_stay_out_of_magic():
+    folder = routed_case("block_array")
+    netlist = (folder / "6_final.v").read_text()
+    assert len(re.findall(r"\\u_bit\d+/u_\w+", netlist)) >= 150
+    magic_log = (ROOT / "build" / "log" / "route_block_array_magic.log").read_text()
+    assert "instance name converted" not in magic_log
+    assert "Further warnings" not in magic_log
+
+
+def project_copy(tmp_path, patch):
+    copy = tmp_path / "project"
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
+                           check=True).stdout.split()
+    for name in files:
+        target = copy / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_bytes((ROOT / name).read_bytes())
+    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)],
+                            cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+def route_copy(copy, tmp_path, top, netlist):
+    return subprocess.run(
+        ["tclsh", "tcl/block/route.tcl", "-lef", str(ROOT / "build" / "lef"),
+         "-log", str(tmp_path / "log"), top, str(tmp_path / "block"), str(netlist)],
+        cwd=copy, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+
+
+def test_row_without_tap_stops_the_flow(tmp_path):
+    copy = project_copy(tmp_path, "pnr_rows_without_taps.patch")
+    netlist = ROOT / "build" / "block" / "cases" / "block_one.v"
+    result = route_copy(copy, tmp_path, "block_one", netlist)
+    assert result.returncode == 1
+    assert "[ERROR PNR] row ROW_0 holds no tap after tapcell" in result.stderr
+    assert left_in(tmp_path) == []
+
+
+def test_density_above_one_is_refused(tmp_path):
+    copy = project_copy(tmp_path, "route_density_above_one.patch")
+    netlist = ROOT / "build" / "block" / "cases" / "block_small.v"
+    result = route_copy(copy, tmp_path, "block_small", netlist)
+    assert result.returncode == 1
+    assert re.search(r"\[ERROR PNR\] placement density 1\.\d+ is above 1", result.stderr)
+    assert left_in(tmp_path) == []
+
+
+# The README's command for a user's block
+def test_make_block_routes_a_netlist():
+    netlist = "build/block/cases/block_three.v"
+    report = ROOT / "build" / "block" / "block_three" / "report.txt"
+    result = subprocess.run(["make", "--no-print-directory", "block", "TOP=block_three",
+                             f"NETLIST={netlist}"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=300, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "cells        g33x1 1" in report.read_text()
+
+
+def test_make_block_without_top_fails():
+    result = subprocess.run(["make", "--no-print-directory", "block"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert 'usage: make block TOP=name NETLIST="file ..."' in result.stdout
+
+
+# The NULL bench of signoff/blocks.toml is generated from the cases' netlists.
+def test_null_bench_is_rebuilt_from_the_cases():
+    folder = ROOT / "build" / "block" / "cases"
+    if not (folder / "block_array.cdl").exists():
+        pytest.fail(f"{folder} holds no case netlists; run make cases first")
+    result = subprocess.run(["tclsh", "tests/cases/blocks_null.tcl", str(folder)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    deck = (ROOT / "tests" / "cases" / "blocks_null.sp").read_text()
+    assert result.stdout.replace(str(folder), "build/block/cases") == deck

@@ -8,7 +8,10 @@
 # input on it, and one g22x1 input outside the block for each output port.
 # OpenROAD's write_spef leaves pin capacitance out of the totals and says so
 # with PIN_CAP NONE, which is required here, because any other setting would
-# count the pins twice.
+# count the pins twice. A coupling capacitance to another net is in the
+# totals of both nets, so it is counted as a load to ground on each, which
+# overstates the load when both nets switch the same way. A capacitance to a
+# node that lies on no net is refused.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. views liberty.tcl]
@@ -160,6 +163,7 @@ proc loads::read_spef {path} {
 
     set spef [dict create names {} ports {} nets {} flow {}]
     set seen [dict create]
+    set cap_nodes {}
     set section start
     set net {}
     set number 0
@@ -249,9 +253,14 @@ proc loads::read_spef {path} {
                 dict lappend net connections [connection $spef $number $text]
             }
             cap {
-                if {![regexp {^[0-9]+\s+\S+(?:\s+\S+)?\s+(\S+)$} $text -> value]
+                if {![regexp {^[0-9]+\s+(\S+)(?:\s+(\S+))?\s+(\S+)$} $text -> first second value]
                         || ![is_number $value]} {
                     fail $number "unparsed capacitance line: $text"
+                }
+                foreach node [list $first $second] {
+                    if {$node ne ""} {
+                        lappend cap_nodes $number $node
+                    }
                 }
                 dict set net capacitance [expr {[dict get $net capacitance] + $value}]
             }
@@ -286,7 +295,36 @@ proc loads::read_spef {path} {
     if {[llength [dict get $spef nets]] == 0} {
         fail "" "no *D_NET"
     }
+    dict set spef cap_nodes $cap_nodes
+    dict set spef net_lines $seen
     return $spef
+}
+
+# The net that a *CAP node lies on: NET, NET:N, or INSTANCE:PIN of a *CONN
+# entry. Returns "" for a node of no net.
+proc loads::node_net {spef nets node line} {
+    set delimiter [dict get $spef delimiter]
+    set name [resolve_name $spef $node $line]
+    if {[dict exists $nets $name]} {
+        return $name
+    }
+    set split [string last $delimiter $node]
+    if {$split <= 0} {
+        return ""
+    }
+    set prefix [resolve_name $spef [string range $node 0 $split-1] $line]
+    if {[dict exists $nets $prefix]} {
+        return $prefix
+    }
+    set label $prefix$delimiter[string range $node $split+1 end]
+    foreach net [dict get $spef nets] {
+        foreach connection [dict get $net connections] {
+            if {[lindex $connection 1] eq $label} {
+                return [dict get $net name]
+            }
+        }
+    }
+    return ""
 }
 
 # ------------------------------------------------------------------------------
@@ -441,6 +479,14 @@ proc loads::net_loads {spef library} {
         lappend result [dict create name $name line $line \
             load [expr {$wire + $pins + $outside}] wire $wire pins $pins outside $outside \
             driver $driver cell $cell pin $pin axis $axis]
+    }
+
+    # A coupling capacitance counts as a load to ground on each of its nets,
+    # but a node that lies on no net would add capacitance that no wire has.
+    foreach {line node} [dict get $spef cap_nodes] {
+        if {[node_net $spef [dict get $spef net_lines] $node $line] eq ""} {
+            fail $line "capacitance to $node, which is a node of no net"
+        }
     }
     return $result
 }

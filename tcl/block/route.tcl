@@ -15,9 +15,11 @@ source [file join $here .. magic log.tcl]
 
 namespace eval route {
 
-    # Share of the core that cells and taps take. The probe of architecture
-    # section 6 routed up to 88 %, but a block of 60 cells leaves the placer
-    # too few free sites to legalise above about 70 %.
+    # Share of the core that cells and taps are sized to fill. The probe of
+    # architecture section 6 routed up to 88 %, but a block of 60 cells
+    # leaves the placer too few free sites to legalise above about 70 %, and
+    # at 65 % the 160-cell adder of tests/cases left one met1 spacing fault
+    # that took the router five minutes to clear.
     variable utilisation 60
 
     # Whole g22 cells that fit between two taps of a row
@@ -230,7 +232,7 @@ proc route::main {argv} {
     set magic_log [file join $log_dir route_${top}_magic.log]
     set started [clock milliseconds]
     lassign [magic_log::run $magicrc [file join $here .. magic stream.tcl] $magic_log \
-        $mag_dir $tech_lef [file join $scratch 6_final.def] $top [file join $scratch 6_final.gds] \
+        $mag_dir $tech_lef [file join $scratch magic.def] $top [file join $scratch 6_final.gds] \
         {*}$cells] status message
     set magic_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set problems [magic_log::unknown_lines $magic_log \

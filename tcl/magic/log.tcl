@@ -37,15 +37,14 @@ namespace eval magic_log {
     }
 
     # Lines of a good stream.tcl run that reads the technology LEF and the
-    # block's DEF. Magic keeps '/' as its own hierarchy divider, so it turns
-    # the '/' of the flattened instance names (u_x0/u_z_z_0) into '_'.
+    # block's DEF. The DEF that Magic reads has no '/' in an instance name,
+    # because Magic keeps it as its own hierarchy divider and warns for each.
     variable stream_lines {
         {^Reading (LEF|DEF) data from file \S+\.$}
         {^This action cannot be undone\.$}
         {^LEF read, Line [0-9]+ \(Message\): Unknown keyword "(ANTENNAMODEL|ANTENNADIFFSIDEAREARATIO|MINENCLOSEDAREA|MAXIMUMDENSITY|DENSITYCHECKWINDOW|DENSITYCHECKSTEP)" in LEF file; ignoring\.$}
         {^LEF read: Processed [0-9]+ lines\.$}
         {^  Processed [0-9]+ (vias|subcell instances|pins|special nets|nets) total\.$}
-        {^DEF read, Line [0-9]+ \(Warning\): Character in instance name converted to underscore\.$}
         {^DEF read: Processed [0-9]+ lines\.$}
         {^DEF Read: encountered [0-9]+ warnings total\.$}
     }

@@ -17,7 +17,7 @@ The template and the central four cells are drawn, with the tap and the fillers,
 | tap | n-well to VPWR, p-well to VGND | 1 | 1.877 | 0 |
 | fill1, fill2 | rails and wells | 1, 2 | 1.877, 3.754 | 0 |
 
-The four cells route in a real block. The first 4-bit dual-rail equality comparator, built from four copies of the relaxed XOR that ATN_OPT prints in its delay run, is placed and routed by OpenROAD on the library's rows (61 logic cells, 66.5 % utilisation) and passes the routed check of `signoff run`.
+The four cells route in a real block. The first 4-bit dual-rail equality comparator, built from four copies of the relaxed XOR that ATN_OPT prints in its delay run, is placed and routed by OpenROAD on the library's rows (61 logic cells, 58.8 % of the core filled by cells and taps) and passes the routed check of `signoff run`. Four more netlists written for the flow, of 1 to 160 cells and one with submodules, are routed by `make cases` and signed off by `signoff/blocks.toml`.
 
 The template, the cells, their characterisation and the blocks are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
@@ -29,6 +29,14 @@ The library has two commands, both run from the repository root.
 |---|---|
 | `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog, the hold and flip benches, the XOR netlist and the routed comparator |
 | `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator, prints `signoff/pending` and runs the tests (pytest) |
+
+A netlist of library cells of your own is placed, routed and streamed into `build/block/TOP/` by
+
+```
+make block TOP=my_block NETLIST="my_block.v"
+```
+
+where `TOP` is the top module, which must have ports. The flow stops with the file and line of a syntax error or of a cell that the library does not hold. A BLIF netlist in ATN_OPT's form is first turned into Verilog and CDL by `tclsh tcl/block/blif2v.tcl FILE.blif TOP OUTDIR`.
 
 `make views` copies the freshly built LEF, Liberty, Verilog, benches and XOR netlist into `lef/`, `lib/`, `verilog/`, `benches/` and `block/`. `make pictures` draws the routed comparator with KLayout into `build/pictures/`. `make corners` characterises ff, sf and fs into `build/lib/` only, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
 
