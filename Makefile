@@ -44,21 +44,22 @@ LIBERTY_ff    := obthr12__ff_n40C_1v95
 LIBERTY_sf    := obthr12__sf_025C_1v80
 LIBERTY_fs    := obthr12__fs_025C_1v80
 
+TT_LIBERTY    := build/lib/$(LIBERTY_tt).lib
 BUILT_LEF     := $(CELLS:%=build/lef/%.lef)
 BUILT_GDS     := $(CELLS:%=build/gds/%.gds)
 BUILT_LIB     := $(foreach corner,$(CORNERS_CI),build/lib/$(LIBERTY_$(corner)).lib)
-BUILT_VERILOG := $(CELLS:%=build/verilog/%.v)
+BLACKBOXES    := build/verilog/obthr12__blackbox.v build/verilog/obthr12__blackbox_pp.v
+BUILT_VERILOG := $(CELLS:%=build/verilog/%.v) $(BLACKBOXES)
 BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp
 BUILT_BLOCKS  := build/block/xor_dr.v build/block/xor_dr.cdl
 ROUTED        := $(addprefix build/block/cmp4_dr/,6_final.odb 6_final.def 6_final.v \
                                                   6_final.spef 6_final.gds report.txt)
-ROUTE_SOURCES := $(BUILT_LEF) lef/obthr12_site.lef $(CELLS:%=mag/%.mag) signoff/obthr12.toml \
+ROUTE_SOURCES := $(BUILT_LEF) $(TT_LIBERTY) lef/obthr12_site.lef $(CELLS:%=mag/%.mag) signoff/obthr12.toml \
                  tcl/block/route.tcl tcl/block/pnr.tcl tcl/magic/stream.tcl tcl/magic/log.tcl \
                  tcl/magic/common.tcl tcl/cells.tcl tcl/config.tcl
 FLOW_CASES    := block_one block_three block_small block_array
 ROUTED_CASES  := $(FLOW_CASES:%=build/block/%/report.txt)
 EXTRACTED     := build/extracted/cells.stamp
-TT_LIBERTY    := build/lib/$(LIBERTY_tt).lib
 
 MAGIC_TCL    := tcl/magic/common.tcl tcl/magic/view.tcl tcl/magic/log.tcl
 SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl tcl/cells.tcl
@@ -66,7 +67,7 @@ CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
 .PHONY: all lef gds extract lib verilog benches blocks routed cases block pictures views corners sizes
-.PHONY: check check-icarus check-loads signoff pending test venv clean
+.PHONY: check check-icarus check-loads sta signoff pending test venv clean
 
 all: lef gds lib verilog benches blocks routed cases
 
@@ -129,11 +130,16 @@ build/lib/obthr12__%.lib: build/char/$$(firstword $$(subst _, ,$$*))/ngspice.log
 corners: $(foreach corner,$(CORNERS_OTHER),build/lib/$(LIBERTY_$(corner)).lib)
 
 # ------------------------------------------------------------------------------
-# Verilog models from the cell table and the tt Liberty
+# Verilog models and black boxes
 # ------------------------------------------------------------------------------
 
 build/verilog/%.v: $(TT_LIBERTY) $(VERILOG_TCL)
 	tclsh tcl/views/verilog.tcl $(TT_LIBERTY) build/verilog $*
+
+# Black boxes for Yosys, both files in one run over every cell, with the
+# ports in the order of the schematics
+$(BLACKBOXES) &: $(CELLS:%=cdl/%.cdl) $(VERILOG_TCL)
+	tclsh tcl/views/verilog.tcl -blackbox cdl build/verilog $(CELLS)
 
 # ------------------------------------------------------------------------------
 # Benches generated from the cell table
@@ -152,7 +158,7 @@ $(BUILT_BLOCKS) &: tests/fixtures/xor_delay_run.blif tcl/block/blif2v.tcl tcl/ce
 	tclsh tcl/block/blif2v.tcl $< xor_dr build/block
 
 # The comparator is placed, routed and streamed in one run, which reads
-# the built LEF and layouts but no Liberty.
+# the built LEF, the tt Liberty and the layouts.
 $(ROUTED) &: block/cmp4_dr.v build/block/xor_dr.v $(ROUTE_SOURCES)
 	tclsh tcl/block/route.tcl cmp4_dr build/block/cmp4_dr block/cmp4_dr.v build/block/xor_dr.v
 
@@ -167,9 +173,13 @@ build/block/%/report.txt: build/block/cases/%.v $(ROUTE_SOURCES)
 
 # A user's netlist of library cells, placed, routed and streamed into
 # build/block/TOP/: make block TOP=name NETLIST="file ..."
+ifneq ($(filter block,$(MAKECMDGOALS)),)
+ifeq ($(and $(TOP),$(NETLIST)),)
+$(error usage: make block TOP=name NETLIST="file ...")
+endif
+endif
+
 block: $(ROUTE_SOURCES)
-	@if [ -z "$(TOP)" ] || [ -z "$(NETLIST)" ]; then \
-	    echo "usage: make block TOP=name NETLIST=\"file ...\""; exit 2; fi
 	tclsh tcl/block/route.tcl $(TOP) build/block/$(TOP) $(NETLIST)
 
 # Picture of the routed block, not in CI
@@ -199,6 +209,33 @@ check-icarus: $(ICARUS_MODELS) $(ICARUS_NETLISTS)
 	tclsh tcl/block/icarus.tcl random -seeds 200 build/icarus/random \
 	    $(ICARUS_NETLISTS) $(ICARUS_MODELS) || status=1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Timing and power of the routed blocks in OpenSTA
+# ------------------------------------------------------------------------------
+
+# Power needs a VCD of the block's own testbench, which only the comparator
+# has: the exhaustive Icarus run, 256 word pairs as NULL, DATA, NULL.
+STA_BLOCKS  := cmp4_dr $(FLOW_CASES)
+STA_VCD     := build/sta/cmp4_dr/exhaustive.vcd
+STA_SOURCES := tcl/block/timing.tcl tcl/block/sta.tcl
+STA_REPORTS := $(foreach block,$(STA_BLOCKS),$(foreach corner,$(CORNERS_CI),\
+                   build/sta/$(block)/$(corner)/summary.txt))
+
+sta: $(STA_REPORTS)
+
+$(STA_VCD): $(ICARUS_MODELS) $(ICARUS_NETLISTS) tcl/block/icarus.tcl
+	tclsh tcl/block/icarus.tcl exhaustive -vcd $@ build/sta/cmp4_dr/icarus \
+	    $(ICARUS_NETLISTS) $(ICARUS_MODELS)
+
+define sta_rule
+build/sta/$(1)/$(2)/summary.txt: build/block/$(1)/report.txt build/lib/$(LIBERTY_$(2)).lib \
+        $(STA_SOURCES) $(if $(filter cmp4_dr,$(1)),$(STA_VCD))
+	tclsh tcl/block/timing.tcl $(if $(filter cmp4_dr,$(1)),-vcd $(STA_VCD) -scope icarus_bench/dut) \
+	    $(1) build/block/$(1) build/lib/$(LIBERTY_$(2)).lib build/sta/$(1)/$(2)
+endef
+$(foreach block,$(STA_BLOCKS),$(foreach corner,$(CORNERS_CI),\
+    $(eval $(call sta_rule,$(block),$(corner)))))
 
 # ------------------------------------------------------------------------------
 # Net loads of the routed comparator against the load axis
@@ -240,7 +277,7 @@ sizes:
 # list and the test results; the target fails if any stage failed.
 check:
 	@status=0; \
-	for stage in all signoff check-icarus check-loads pending test; do \
+	for stage in all signoff check-icarus check-loads sta pending test; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || { status=1; echo "==== stage $$stage FAILED"; }; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - start )) s"; \

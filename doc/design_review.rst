@@ -18,7 +18,7 @@ starts.
 
 The findings, their failing cases and where each is covered are listed in
 the table below. R14 to R18 come from a second review, of the plan as
-changed after step 1, and R20 and R22 from a third, after step 3. P1 was
+changed after step 1, and R20 to R22 from a third, after step 3. P1 was
 found while the architecture was written, and P2 and P3 by probes of the
 landed cells. They are kept here with the rest. A covering test that belongs
 to a later step stands as a row in ``signoff/pending`` until that step adds
@@ -260,6 +260,20 @@ it, and CI prints the list.
        ``signoff/blocks.toml``; the patches
        ``tests/faults/pnr_rows_without_taps.patch`` and
        ``route_density_above_one.patch``
+   * - R21
+     - medium
+     - ``read_vcd`` on the clockless comparator stopped with "No clocks
+       have been defined". With its instances renamed for Magic, 62 of 257
+       pins were annotated and power read 23.8 uW against 219 uW, with no
+       warning.
+     - ``tcl/block/sta.tcl`` makes a virtual clock before ``read_vcd``.
+       Only the DEF that Magic reads loses the hierarchy separator, so the
+       routed netlist and the SPEF keep the names of the VCD. The power run
+       fails when ``report_activity_annotation -report_unannotated`` lists
+       any pin other than a statetable's internal node and the supplies.
+     - ``test_vcd_of_other_names_fails`` and
+       ``test_comparator_reports_arrivals_and_power`` in
+       ``tests/test_sta.py``; ``make sta``
    * - R22
      - low
      - A DC hold with ``.nodeset`` holds every state while the first Newton

@@ -97,7 +97,137 @@ Pins follow the naming of the ATN_OPT threshold library: inputs ``a``,
      - 1.877, 3.754
      - 0
 
-3 C-element feedback
+3 Using obthr12
+===============
+
+A netlist of obthr12 cells is placed, routed, timed and simulated with the
+open tools below. The files that each tool reads are listed first, then the
+commands that the project's own flow and tests run, which a user's flow can
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Tool
+     - Files
+   * - OpenROAD
+     - ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef``,
+       ``lef/obthr12_site.lef``, ``lef/CELL.lef`` for every cell and
+       ``lib/obthr12__tt_025C_1v80.lib``
+   * - OpenSTA
+     - ``lib/obthr12__tt_025C_1v80.lib`` or ``lib/obthr12__ss_100C_1v60.lib``,
+       the routed netlist without taps and fillers, its SPEF and a VCD for
+       power
+   * - Yosys
+     - ``verilog/obthr12__blackbox.v`` (ports only) or
+       ``verilog/obthr12__blackbox_pp.v`` (with VPWR, VGND, VPB and VNB),
+       and ``read_liberty -lib`` of a Liberty file
+   * - Icarus Verilog
+     - ``verilog/CELL.v``, one model a cell, with ``-gspecify`` for the
+       Liberty delays and ``-DUSE_POWER_PINS`` for the supply pins
+   * - ngspice
+     - ``cdl/CELL.cdl`` or the netlist of ``signoff extract``, with the
+       kit's ``libs.tech/combined/sky130.lib.spice``
+
+3.1 Place and route
+-------------------
+
+``make block TOP=name NETLIST="file ..."`` runs the project's flow on a
+Verilog netlist of library cells (section 7.3). A user's own OpenROAD
+script needs the lines below, which ``tcl/block/pnr.tcl`` holds. The site
+is the library's own, so the rows never hold sky130_fd_sc_hd cells, and the
+tracks are those of the sky130hd technology LEF, on which the cells' pins
+lie.
+
+::
+
+    initialize_floorplan -site obthr12_site -die_area ... -core_area ...
+    make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
+    make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
+    make_tracks met2 -x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46
+    make_tracks met3 -x_offset 0.34 -x_pitch 0.68 -y_offset 0.34 -y_pitch 0.68
+    make_tracks met4 -x_offset 0.46 -x_pitch 0.92 -y_offset 0.46 -y_pitch 0.92
+    make_tracks met5 -x_offset 1.70 -x_pitch 3.40 -y_offset 1.70 -y_pitch 3.40
+    tapcell -distance 6.44 -tapcell_master tap
+    filler_placement {fill2 fill1}
+
+``repair_design``, ``repair_timing`` and timing-driven placement stop with
+"[ERROR RSZ-0022] no buffers found", because the library holds no buffer
+until bufx2 is drawn. Nothing in a dual-rail block needs them, and the
+project's flow runs neither.
+
+3.2 Timing
+----------
+
+A dual-rail block has no clock. ``make sta`` runs ``tcl/block/timing.tcl``
+on each routed block at tt and ss, which times it in OpenSTA with the
+constraints below and reports the latest arrival at every output in
+``build/sta/BLOCK/CORNER/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Constraint
+     - Value
+   * - ``set_max_delay``
+     - 50 ns from every data input to every output, a bound that no block
+       of the project reaches, so that every output is constrained; the
+       arrivals are the figures, and the slack is not judged
+   * - ``set_input_transition``
+     - 0.1 ns on every data input
+   * - ``set_load``
+     - input a of g22x1 on every output
+   * - ``set_disable_timing``
+     - the acknowledge input of a C-element wherever a block closes a loop
+       (``-disable u_c/b``); the comparator and the flow's cases close none
+
+The run fails when an output is reached from no data input, and when
+OpenSTA cuts a loop that no ``-disable`` cuts, because OpenSTA picks the
+place itself and says so only in ``report_disabled_edges``.
+
+3.3 Power
+---------
+
+OpenSTA passes no switching activity through a statetable cell, so block
+power is taken from a VCD of the block's own testbench and never from
+default activities. ``read_vcd`` stops with "No clocks have been defined"
+unless a clock exists, so a virtual clock comes first; its period does not
+change the power.
+
+::
+
+    create_clock -name virtual -period 10
+    read_vcd -scope icarus_bench/dut build/sta/cmp4_dr/exhaustive.vcd
+    report_activity_annotation -report_unannotated
+    report_power
+
+The VCD is matched to pins by hierarchical name, and a pin that it does not
+reach keeps zero activity without a warning. The run therefore fails when
+``report_activity_annotation`` lists any pin other than a statetable's
+internal node (``IQ``) and the supplies. The routed netlist and the SPEF
+keep the hierarchical instance names (``u_x0/u_z_z_0``) that an Icarus VCD
+of the source netlist holds. The comparator's VCD is written by
+``tclsh tcl/block/icarus.tcl exhaustive -vcd FILE``, all 256 word pairs as
+NULL, DATA, NULL.
+
+3.4 Synthesis and simulation
+----------------------------
+
+Yosys reads no user-defined primitive, so it links a netlist against the
+black boxes (``read_verilog verilog/obthr12__blackbox.v``, then
+``hierarchy -check -top TOP``). Their ports follow the CDL order, so a
+netlist should connect cells by name. ``write_spice`` of a netlist read
+with ``obthr12__blackbox_pp.v`` lists each instance's nets in the CDL order.
+
+In Icarus the models of ``verilog/`` hold state as the cells do. At power-up
+O is x and stays x until the inputs of the cell agree, because no cell has
+a reset: a C-element leaves x at its first set or reset, an OR gate at its
+first input high or all inputs low. A testbench starts every input at
+NULL to bring the whole block to a known state.
+
+4 C-element feedback
 ====================
 
 The C-elements hold their state with static weak feedback. A series NMOS
@@ -260,7 +390,7 @@ and ``g22x1_hold1`` at ss. A keeper whose input is cut from O and tied to
 VGND fails ``g22x1_hold1``, because the PMOS keeper then pulls Z up in the
 hold-1 states.
 
-4 Characterisation
+5 Characterisation
 ==================
 
 Each corner is characterised by one ngspice process with one thread, which
@@ -308,7 +438,7 @@ with O named in the condition of a hold state. The run fails on any error
 line or unread line in the ngspice log, on a missing measurement and on an
 output that has not settled within 2 % of its rail by the end of its window.
 
-5 Timing and power
+6 Timing and power
 ==================
 
 The table below gives the figures of the committed Liberty files at one grid
@@ -400,14 +530,14 @@ Liberty at the middle grid point, and the cells with hysteresis are
 user-defined primitives that hold O while the inputs disagree, as the
 Liberty statetable does.
 
-6 Blocks
+7 Blocks
 ========
 
 Dual-rail blocks are built from ATN_OPT netlists and routed on the
 library's own rows by OpenROAD, so that every cell is shown to abut, take
 taps and fillers, and route in a real block before more cells are drawn.
 
-6.1 XOR block
+7.1 XOR block
 -------------
 
 ``tests/fixtures/xor_delay_run.blif`` is the relaxed dual-rail XOR that
@@ -437,7 +567,7 @@ rails as the block's taps do. The mapping is given below.
      - g13x1
      - 2
 
-6.2 Comparator
+7.2 Comparator
 --------------
 
 ``block/cmp4_dr.v`` compares two 4-bit dual-rail words a and b with four
@@ -473,7 +603,7 @@ that is slow to reset stays high into the next DATA, and a word pair that
 differs in bit 3 alone then gives eq_1 and eq_0 together. The tag ``done``
 marks the completion detector.
 
-6.3 Placement and routing
+7.3 Placement and routing
 -------------------------
 
 ``tcl/block/route.tcl`` places, routes and streams any netlist of library
@@ -482,10 +612,12 @@ cells. It runs ``tcl/block/pnr.tcl`` in OpenROAD and then
 cells' own layouts. It checks both logs, fails on an error, an unknown
 warning or a routing violation left after the last iteration, and moves the
 database, DEF, netlist, SPEF, GDS and a short report into
-``build/block/TOP/`` only when both runs are clean. ``make block TOP=name
-NETLIST="file ..."`` runs it on a user's netlist. No Liberty is read,
-because no block has a clock and nothing is timing driven. The settings are
-given below.
+``build/block/TOP/`` only when both runs are clean, with a second netlist
+without taps and fillers for OpenSTA (``6_final_timing.v``). ``make block
+TOP=name NETLIST="file ..."`` runs it on a user's netlist. The tt Liberty is
+read before the netlist, so the cells have timing in OpenROAD. No block has
+a clock and nothing is timing driven, so it moves no cell: the comparator's
+DEF was the same with and without it. The settings are given below.
 
 .. list-table::
    :header-rows: 1
@@ -599,7 +731,59 @@ input low. They are listed below with the figures of their reports.
      - 0.6940
      - 24.9 s
 
-6.4 Own checks of the comparator
+7.4 Timing and power of the routed blocks
+-----------------------------------------
+
+``make sta`` times every routed block at tt and ss with the constraints of
+section 3.2, on its own SPEF from OpenRCX at nominal RC, and takes the
+comparator's power from the VCD of its exhaustive Icarus run (section 3.3).
+The latest arrival of each block and the comparator's power are given
+below, from ``build/sta/BLOCK/CORNER/summary.txt`` of ``make sta`` on this
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Block
+     - Output
+     - tt (ns)
+     - ss (ns)
+   * - cmp4_dr
+     - done
+     - 3.328
+     - 5.472
+   * - cmp4_dr
+     - eq_0, eq_1
+     - 2.329, 1.961
+     - 3.949, 2.972
+   * - block_one
+     - z
+     - 0.327
+     - 0.452
+   * - block_three
+     - valid
+     - 0.775
+     - 1.328
+   * - block_small
+     - done
+     - 1.780
+     - 2.888
+   * - block_array
+     - s9_1, at the end of the carry chain
+     - 12.471
+     - 20.550
+
+The comparator drew 241.7 uW at tt and 186.6 uW at ss over its VCD, which
+holds 256 DATA-NULL cycles in 1.294 us, so one cycle takes about 1.22 pJ at
+tt and 0.94 pJ at ss. The VCD annotates 214 pins, and the 43 that it
+leaves are the two supplies and the internal node IQ of each of the 41
+C-elements. A path is reckoned a second way in ``tests/test_sta.py``: each
+cell delay on the path to done, read from the Liberty tables at the slew and
+load that OpenSTA reports, lies within 1 % of OpenSTA's, and their sum
+within 0.5 % of the arrival.
+
+7.5 Own checks of the comparator
 --------------------------------
 
 Two checks of the project's own run in ``make check``. Their figures are

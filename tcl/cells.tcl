@@ -471,6 +471,17 @@ proc cells::vectors {cell} {
     return $result
 }
 
+# Ports of the .SUBCKT line of CELL in a schematic's text, in their order;
+# empty when the text has no such line
+proc cells::subckt_ports {text cell} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" [string trim $line] -> ports]} {
+            return [regexp -all -inline {\S+} $ports]
+        }
+    }
+    return {}
+}
+
 proc cells::check_vector {cell vector} {
     set count [llength [inputs $cell]]
     if {![regexp {^[01]*$} $vector] || [string length $vector] != $count} {

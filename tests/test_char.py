@@ -290,6 +290,114 @@ def test_liberty_delay_against_direct_ngspice(tmp_path):
 
 
 # ==============================================================================
+# Liberty in OpenSTA and Yosys
+# ==============================================================================
+
+LIBERTIES = [ROOT / "lib" / "obthr12__tt_025C_1v80.lib", ROOT / "lib" / "obthr12__ss_100C_1v60.lib"]
+FIXTURE = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__or2_1.lib"
+FOOTPRINTS = {"g22x1": "g22", "g22x2": "g22", "g33x1": "g33", "g12x1": "or2", "g13x1": "or3",
+              "g23x1": "g23", "g24w2x1": "g24w2", "invx1": "inv", "bufx2": "buf"}
+
+
+# Exit status and every warning or error line of one tool reading a Liberty
+def read_liberty(tool, path, tmp_path):
+    if tool == "sta":
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {path}\nexit\n")
+        command = ["sta", "-no_init", "-no_splash", "-exit", str(script)]
+    else:
+        command = ["yosys", "-p", f"read_liberty -lib {path}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    problems = [line for line in (result.stdout + result.stderr).splitlines()
+                if re.match(r"\s*(warning|error)\b", line, re.IGNORECASE)]
+    return result.returncode, problems
+
+
+# Waveform names that a driver_waveform attribute gives and no
+# normalized_driver_waveform defines
+def undefined_waveforms(text):
+    named = set(re.findall(r"\bdriver_waveform(?:_rise|_fall)?\s*:\s*\"(\w+)\"", text))
+    defined = set(re.findall(r"\bdriver_waveform_name\s*:\s*\"(\w+)\"", text))
+    return named - defined
+
+
+def cell_footprints(text):
+    cells = re.split(r"^    cell \(\"(\w+)\"\) \{$", text, flags=re.MULTILINE)
+    return {name: re.findall(r"^        cell_footprint : \"(\w+)\";$", body, re.MULTILINE)
+            for name, body in zip(cells[1::2], cells[2::2])}
+
+
+@pytest.mark.parametrize("tool", ["sta", "yosys"])
+@pytest.mark.parametrize("liberty", LIBERTIES, ids=["tt", "ss"])
+def test_liberty_reads_without_warning(tool, liberty, tmp_path):
+    status, problems = read_liberty(tool, liberty, tmp_path)
+    assert status == 0 and problems == [], problems
+
+
+# An unknown related pin makes OpenSTA warn, a missing colon stops both.
+@pytest.mark.parametrize("tool, old, new", [
+    ("sta",   'related_pin : "b";',    'related_pin : "z";'),
+    ("sta",   'cell_footprint : "g22"', 'cell_footprint "g22"'),
+    ("yosys", 'cell_footprint : "g22"', 'cell_footprint "g22"'),
+    ("sta",   None,                    None),
+    ("yosys", None,                    None),
+])
+def test_liberty_read_shows_problems(tool, old, new, tmp_path):
+    path = tmp_path / "edited.lib"
+    if old is not None:
+        text = LIBERTIES[0].read_text()
+        assert old in text
+        path.write_text(text.replace(old, new))
+    status, problems = read_liberty(tool, path, tmp_path)
+    assert status != 0 or problems
+
+
+@pytest.mark.parametrize("liberty", LIBERTIES, ids=["tt", "ss"])
+def test_liberty_footprints(liberty):
+    footprints = cell_footprints(liberty.read_text())
+    assert footprints
+    assert footprints == {cell: [FOOTPRINTS[cell]] for cell in footprints}
+
+
+@pytest.mark.parametrize("liberty", LIBERTIES + [FIXTURE], ids=["tt", "ss", "kit_or2_1"])
+def test_liberty_names_no_undefined_waveform(liberty):
+    assert undefined_waveforms(liberty.read_text()) == set()
+
+
+def test_undefined_waveform_is_found():
+    text = LIBERTIES[0].read_text().replace(
+        "        area :", '        driver_waveform_rise : "ramp";\n        area :', 1)
+    assert undefined_waveforms(text) == {"ramp"}
+    fixture = FIXTURE.read_text()
+    assert undefined_waveforms(fixture.replace('driver_waveform_name : "ramp"', 'driver_waveform_name : "step"')) == {"ramp"}
+
+
+def test_footprint_of_every_table_cell(tmp_path):
+    out = tcl_ok("foreach cell [cells::names] {\n"
+                 "  if {[catch {libfile::footprint $cell} name]} {set name -}\n"
+                 "  puts \"$cell $name\"\n}", tmp_path)
+    names = dict(line.split() for line in out.splitlines())
+    assert names == {**FOOTPRINTS, "tiehl": "-", "tap": "-", "fill1": "-", "fill2": "-"}
+    assert "a tap cell has no Liberty footprint" in tcl_error("libfile::footprint tap", tmp_path)
+
+
+# Weights in both orders, and a threshold gate without hysteresis
+FOOTPRINT_TABLE = """cells::read_table {
+    p1  threshold  2  {a 2 b 1}      yes  {a b}    O  -  1
+    p2  threshold  2  {a 1 b 2}      yes  {a b}    O  -  1
+    p3  threshold  2  {a 1 b 1 c 1}  no   {a b c}  O  -  1
+    p4  threshold  1  {a 2 b 1}      yes  {a b}    O  -  2
+    p5  threshold  3  {a 1 b 2 c 1}  yes  {a b c}  O  -  1
+}
+foreach cell {p1 p2 p3 p4 p5} {puts [libfile::footprint $cell]}
+"""
+
+
+def test_footprint_spells_weights(tmp_path):
+    assert tcl_ok(FOOTPRINT_TABLE, tmp_path).split() == ["g22w2", "g22w12", "th23", "or2", "g33w12"]
+
+
+# ==============================================================================
 # Command line
 # ==============================================================================
 

@@ -87,6 +87,20 @@ def test_exhaustive_passes(exhaustive_run):
     assert result.stderr == ""
 
 
+# The VCD for OpenSTA's power holds every net of the comparator, and the run
+# still judges the comparator as without it.
+def test_exhaustive_writes_a_vcd(tmp_path):
+    vcd = tmp_path / "vcd" / "exhaustive.vcd"
+    result = icarus("exhaustive", tmp_path / "out", design(), ("-vcd", str(vcd)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout == "icarus.tcl: exhaustive: 256 of 256 pairs right\n"
+    text = vcd.read_text()
+    assert "$scope module icarus_bench $end" in text
+    assert "$scope module dut $end" in text
+    assert "$scope module u_x0 $end" in text
+    assert re.search(r"^\$var wire 1 \S+ done \$end$", text, re.MULTILINE)
+
+
 def test_random_passes(random_run):
     base, result = random_run
     assert result.returncode == 0, result.stdout + result.stderr
@@ -452,13 +466,15 @@ def test_too_few_seeds_refused(tmp_path, options, message):
 @pytest.mark.parametrize("arguments", [
     ["sweep", "out", str(COMPARATOR)],
     ["exhaustive", "-seeds", "60", "out", str(COMPARATOR)],
+    ["random", "-vcd", "run.vcd", "out", str(COMPARATOR)],
     ["random", "out"],
-], ids=["unknown_run", "seeds_of_exhaustive", "no_file"])
+], ids=["unknown_run", "seeds_of_exhaustive", "vcd_of_random", "no_file"])
 def test_usage(tmp_path, arguments):
     result = subprocess.run(["tclsh", str(SCRIPT), *arguments], cwd=tmp_path,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 2
-    assert result.stderr.startswith("usage: tclsh tcl/block/icarus.tcl exhaustive OUTDIR VERILOG...")
+    assert result.stderr.startswith(
+        "usage: tclsh tcl/block/icarus.tcl exhaustive ?-vcd FILE? OUTDIR VERILOG...")
     assert list(tmp_path.iterdir()) == []
 
 

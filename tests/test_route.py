@@ -11,8 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk")
-OUTPUTS = ["6_final.odb", "6_final.def", "6_final.v", "6_final.spef", "6_final.gds",
-           "report.txt"]
+OUTPUTS = ["6_final.odb", "6_final.def", "6_final.v", "6_final_timing.v", "6_final.spef",
+           "6_final.gds", "report.txt"]
 
 
 def route(outdir, top, *verilog, kit=KIT, options=()):
@@ -241,6 +241,7 @@ def project_copy(tmp_path, patch):
 def route_copy(copy, tmp_path, top, netlist):
     return subprocess.run(
         ["tclsh", "tcl/block/route.tcl", "-lef", str(ROOT / "build" / "lef"),
+         "-liberty", str(ROOT / "build" / "lib" / "obthr12__tt_025C_1v80.lib"),
          "-log", str(tmp_path / "log"), top, str(tmp_path / "block"), str(netlist)],
         cwd=copy, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
 
@@ -278,7 +279,7 @@ def test_make_block_without_top_fails():
     result = subprocess.run(["make", "--no-print-directory", "block"], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
-    assert 'usage: make block TOP=name NETLIST="file ..."' in result.stdout
+    assert 'usage: make block TOP=name NETLIST="file ..."' in result.stderr
 
 
 # The NULL bench of signoff/blocks.toml is generated from the cases' netlists.

@@ -38,16 +38,10 @@ proc decks::ports {cell} {
     set text [read $channel]
     close $channel
 
-    set ports ""
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" [string trim $line] -> ports]} {
-            break
-        }
-    }
-    if {$ports eq ""} {
+    set ports [cells::subckt_ports $text $cell]
+    if {[llength $ports] == 0} {
         error "$cell: cdl/$cell.cdl has no .SUBCKT $cell line with ports"
     }
-    set ports [regexp -all -inline {\S+} $ports]
 
     set expected [concat [cells::inputs $cell] [cells::supplies $cell] [cells::outputs $cell]]
     if {[lsort $ports] ne [lsort $expected]} {

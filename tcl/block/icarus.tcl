@@ -29,7 +29,7 @@ proc icarus::fail {message} {
 
 proc icarus::usage {} {
     error [join {
-        "usage: tclsh tcl/block/icarus.tcl exhaustive OUTDIR VERILOG..."
+        "usage: tclsh tcl/block/icarus.tcl exhaustive ?-vcd FILE? OUTDIR VERILOG..."
         "       tclsh tcl/block/icarus.tcl random ?-seeds N? OUTDIR VERILOG..."} \n] {} USAGE
 }
 
@@ -478,7 +478,7 @@ proc icarus::bench_text {nets sources rows} {
         lappend lines "" "    reg     \[11:0\] delays \[0:[expr {[llength $rows] * [stride] - 1}]\];"
     }
     lappend lines {*}[split [string trimright {
-    reg     [8*4096-1:0] stimulus_file, delays_file, header;
+    reg     [8*4096-1:0] stimulus_file, delays_file, vcd_file, header;
     integer stimulus, bound, cycles, cycle, phase, step, rail, gap, count;
     time    last;
 
@@ -527,7 +527,11 @@ proc icarus::bench_text {nets sources rows} {
         phase = 3;
         cycle = 0;
         if (!$value$plusargs("stimulus=%s", stimulus_file)) stop("no +stimulus");
-        if (!$value$plusargs("bound=%d", bound)) stop("no +bound");}] \n]
+        if (!$value$plusargs("bound=%d", bound)) stop("no +bound");
+        if ($value$plusargs("vcd=%s", vcd_file)) begin
+            $dumpfile(vcd_file);
+            $dumpvars(0, dut);
+        end}] \n]
 
     # The rails leave x 1 ps late, so that every stage already waits on its
     # input when the first event comes.
@@ -750,7 +754,7 @@ proc icarus::word {value} {
 # as {CYCLE TEXT} pairs, latencies as {CYCLE data|null PS} triples. Stops
 # with an error on a line that is not the bench's and on a log that ends
 # before its last cycle without a reason.
-proc icarus::judge {log_path output cycles bound delayed} {
+proc icarus::judge {log_path output cycles bound delayed {vcd ""}} {
     set failures {}
     set latencies {}
     set next_null 0
@@ -762,6 +766,9 @@ proc icarus::judge {log_path output cycles bound delayed} {
     foreach line [split [string trimright $output \n] \n] {
         if {$ended} {
             fail "$log_path: output after the end: $line"
+        }
+        if {$vcd ne "" && $line eq "VCD info: dumpfile $vcd opened for output."} {
+            continue
         }
         if {$line eq "delays read"} {
             set seen_table 1
@@ -836,7 +843,8 @@ proc icarus::report {label cycles failures} {
 # Runs
 # ------------------------------------------------------------------------------
 
-proc icarus::exhaustive {outdir instances cells program} {
+# With a VCD file, every net of the design is dumped there for OpenSTA.
+proc icarus::exhaustive {outdir instances cells program {vcd ""}} {
     set cycles {}
     for {set a 0} {$a < 16} {incr a} {
         for {set b 0} {$b < 16} {incr b} {
@@ -855,8 +863,14 @@ proc icarus::exhaustive {outdir instances cells program} {
     set bound [expr {int(ceil([llength $instances] * $largest * 1000))}]
 
     set log [file join $outdir exhaustive.log]
-    set output [simulate $program $log [list +stimulus=$stimulus +bound=$bound]]
-    lassign [judge $log $output $cycles $bound 0] failures latencies
+    set arguments [list +stimulus=$stimulus +bound=$bound]
+    if {$vcd ne ""} {
+        file mkdir [file dirname $vcd]
+        file delete $vcd
+        lappend arguments +vcd=$vcd
+    }
+    set output [simulate $program $log $arguments]
+    lassign [judge $log $output $cycles $bound 0 $vcd] failures latencies
     report "" $cycles $failures
 
     set right 0
@@ -993,8 +1007,13 @@ proc icarus::main {argv} {
         usage
     }
     set seeds $least_seeds
+    set vcd ""
     while {[string match -* [lindex $argv 0]]} {
         set argv [lassign $argv option value]
+        if {$run eq "exhaustive" && $option eq "-vcd" && $value ne ""} {
+            set vcd $value
+            continue
+        }
         if {$run ne "random" || $option ne "-seeds"} {
             usage
         }
@@ -1021,7 +1040,7 @@ proc icarus::main {argv} {
     file mkdir $outdir
     if {$run eq "exhaustive"} {
         set program [compile $outdir [bench_text $nets $files {}] -gspecify $files]
-        return [exhaustive $outdir $instances $cells $program]
+        return [exhaustive $outdir $instances $cells $program $vcd]
     }
 
     # The random run leaves the specify blocks out, so each cell switches

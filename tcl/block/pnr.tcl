@@ -20,6 +20,7 @@ set fill_cells  [setting PNR_FILL]
 set tap_pitch   [setting PNR_TAP_PITCH]
 set tech_lef    [setting PNR_TECH_LEF]
 set rcx_rules   [setting PNR_RCX_RULES]
+set liberty     [setting PNR_LIBERTY]
 
 # Placement density above the share of the core that cells and taps fill,
 # for the placer's padding of each cell
@@ -66,6 +67,7 @@ read_lef lef/obthr12_site.lef
 foreach lef $cell_lefs {
     read_lef $lef
 }
+read_liberty $liberty
 foreach file $verilog {
     read_verilog $file
 }
@@ -232,6 +234,7 @@ extract_parasitics -ext_model_file $rcx_rules
 write_db [file join $outdir 6_final.odb]
 write_def [file join $outdir 6_final.def]
 write_verilog [file join $outdir 6_final.v]
+write_verilog -remove_cells [concat $tap_cell $fill_cells] [file join $outdir 6_final_timing.v]
 write_spef [file join $outdir 6_final.spef]
 
 # Magic's DEF reader warns once for each instance whose name holds the

@@ -2,11 +2,12 @@
 # route.tcl   places, routes and streams a dual-rail block
 # ==============================================================================
 #
-#   tclsh tcl/block/route.tcl ?-config TOML? ?-lef DIR? ?-mag DIR? ?-log DIR?
-#                             TOP OUTDIR VERILOG ...
+#   tclsh tcl/block/route.tcl ?-config TOML? ?-lef DIR? ?-liberty FILE? ?-mag DIR?
+#                             ?-log DIR? TOP OUTDIR VERILOG ...
 #
-# No Liberty is read, because placement and routing are not timing driven,
-# so the block is routed side by side with characterisation.
+# The tt Liberty gives the cells timing in OpenROAD and the routed netlist a
+# twin without taps and fillers for OpenSTA. Nothing is timing driven, so it
+# moves no cell.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. cells.tcl]
@@ -29,16 +30,14 @@ namespace eval route {
     variable kit_tap_distance 15.0
 
     # OpenROAD warnings of a good run. Magic writes NOWIREEXTENSIONATPIN
-    # into every LEF, the router skips LEF58 rules it cannot read, and with
-    # no Liberty read no cell has timing.
+    # into every LEF, and the router skips LEF58 rules it cannot read.
     variable known_warnings {
-        {^\[WARNING ORD-2011\] LEF master \S+ has no liberty cell\.$}
-        {^\[WARNING GRT-0300\] Timing is not available, setting critical nets percentage to 0\.$}
         {^\[WARNING ODB-0220\] WARNING \(LEFPARS-2008\): NOWIREEXTENSIONATPIN statement is obsolete in version 5\.6 or later\.$}
         {^\[WARNING DRT-0349\] LEF58_ENCLOSURE with no CUTCLASS is not supported\. Skipping for layer (mcon|via|via2|via3|via4)$}
     }
 
-    variable outputs {6_final.odb 6_final.def 6_final.v 6_final.spef 6_final.gds report.txt}
+    variable outputs {6_final.odb 6_final.def 6_final.v 6_final_timing.v 6_final.spef 6_final.gds
+                      report.txt}
 }
 
 proc route::fail {message} {
@@ -135,6 +134,7 @@ proc route::main {argv} {
 
     set config signoff/obthr12.toml
     set lef_dir build/lef
+    set liberty build/lib/obthr12__tt_025C_1v80.lib
     set mag_dir mag
     set log_dir build/log
     while {[string match -* [lindex $argv 0]]} {
@@ -142,13 +142,14 @@ proc route::main {argv} {
         switch -- $option {
             -config  { set config $value }
             -lef     { set lef_dir $value }
+            -liberty { set liberty $value }
             -mag     { set mag_dir $value }
             -log     { set log_dir $value }
             default  { fail "unknown option $option" }
         }
     }
     if {[llength $argv] < 3} {
-        fail "usage: tclsh tcl/block/route.tcl ?-config TOML? ?-lef DIR? ?-mag DIR? ?-log DIR? TOP OUTDIR VERILOG ..."
+        fail "usage: tclsh tcl/block/route.tcl ?-config TOML? ?-lef DIR? ?-liberty FILE? ?-mag DIR? ?-log DIR? TOP OUTDIR VERILOG ..."
     }
     set verilog [lassign $argv top outdir]
 
@@ -159,7 +160,7 @@ proc route::main {argv} {
     set kit [file join $env(PDK_ROOT) sky130A]
     set tech_lef [file join $kit libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
     set rcx_rules [file join $kit libs.tech openlane rules.openrcx.sky130A.nom.calibre]
-    foreach path [concat [list $tech_lef $rcx_rules lef/obthr12_site.lef] $verilog] {
+    foreach path [concat [list $tech_lef $rcx_rules lef/obthr12_site.lef $liberty] $verilog] {
         if {![file readable $path]} {
             fail "cannot read $path"
         }
@@ -216,6 +217,7 @@ proc route::main {argv} {
             PNR_TOP=$top PNR_VERILOG=$verilog PNR_LEF=$lefs \
             PNR_OUT=$scratch PNR_UTILISATION=$utilisation PNR_TAP=$tap PNR_FILL=$fills \
             PNR_TAP_PITCH=$tap_pitch PNR_TECH_LEF=$tech_lef PNR_RCX_RULES=$rcx_rules \
+            PNR_LIBERTY=$liberty \
             openroad -exit -no_init -threads 2 [file join $here pnr.tcl] \
             < /dev/null > $openroad_log 2>@1
     } message]

@@ -29,6 +29,36 @@ proc libfile::expression {text} {
     join $terms { | }
 }
 
+# Name shared by every drive of one function, so that a resizer can swap
+# them: or2 for any threshold 1 gate, g22 for a C-element, g24w2 where
+# input a weighs 2, th23 for a 2-of-3 gate without hysteresis. Weights are
+# spelt out up to the last one above 1.
+proc libfile::footprint {cell} {
+    switch -- [cells::kind $cell] {
+        inverter  { return inv }
+        buffer    { return buf }
+        threshold {}
+        default {
+            error "$cell: a [cells::kind $cell] cell has no Liberty footprint"
+        }
+    }
+    set inputs    [cells::inputs $cell]
+    set threshold [cells::threshold $cell]
+    if {$threshold == 1} {
+        return or[llength $inputs]
+    }
+
+    set name [expr {[cells::hysteresis $cell] ? "g" : "th"}]$threshold[llength $inputs]
+    set weights [lmap pin $inputs {cells::weight $cell $pin}]
+    while {[llength $weights] > 0 && [lindex $weights end] == 1} {
+        set weights [lrange $weights 0 end-1]
+    }
+    if {[llength $weights] > 0} {
+        append name w[join $weights ""]
+    }
+    return $name
+}
+
 proc libfile::when {cell vector output} {
     set literals {}
     foreach pin [cells::inputs $cell] bit [split $vector ""] {
@@ -125,8 +155,8 @@ proc libfile::cell {corner cell data area} {
         incr count
     }
     lappend lines "        area : $area;"
+    lappend lines "        cell_footprint : \"[footprint $cell]\";"
     lappend lines "        cell_leakage_power : [number [expr {$total / $count}]];"
-    lappend lines "        driver_waveform_fall : \"ramp\";" "        driver_waveform_rise : \"ramp\";"
     lappend lines {*}[pg_pins]
     if {[cells::hysteresis $cell]} {
         lappend lines {*}[statetable $cell]

@@ -1,0 +1,175 @@
+# ==============================================================================
+# timing.tcl   runs OpenSTA on a routed block
+# ==============================================================================
+#
+#   tclsh tcl/block/timing.tcl ?-vcd FILE -scope PATH? ?-disable PINS? ?-log DIR?
+#                              TOP ROUTED LIBERTY OUTDIR
+#
+# ROUTED is the folder of route.tcl's results, whose timing netlist and SPEF
+# are read. Reports go to OUTDIR only when the run is clean.
+
+set here [file dirname [file normalize [info script]]]
+
+namespace eval timing {
+
+    # A bound from every data input to every output, so that no output goes
+    # unconstrained. The arrivals are the figures; the slack is not judged.
+    variable max_delay_ns 50
+
+    # Outside load and input ramp, as in the characterisation set-up
+    variable load_pin     g22x1/a
+    variable input_slew   0.1
+
+    # Virtual clock for read_vcd, which needs one. Power from a VCD does not
+    # depend on its period.
+    variable period_ns    10
+
+    # Lines of a good OpenSTA run
+    variable known_lines {
+        {^$}
+        {^OpenSTA [0-9.]+ \S+ Copyright \(c\) [0-9]+, Parallax Software, Inc\.$}
+        {^License GPLv3: GNU GPL version 3 <http://gnu\.org/licenses/gpl\.html>$}
+        {^This is free software, and you are free to change and redistribute it$}
+        {^under certain conditions; type `show_copying' for details\. *$}
+        {^This program comes with ABSOLUTELY NO WARRANTY; for details type `show_warranty'\.$}
+        {^Annotated [0-9]+ pin activities\.$}
+        {^sta: (arrival|power) .*$}
+    }
+}
+
+proc timing::fail {message} {
+    error "timing.tcl: $message"
+}
+
+proc timing::main {argv} {
+    variable max_delay_ns
+    variable load_pin
+    variable input_slew
+    variable period_ns
+    variable known_lines
+    global here
+
+    set vcd ""
+    set scope ""
+    set disabled ""
+    set log_dir build/log
+    while {[string match -* [lindex $argv 0]]} {
+        set argv [lassign $argv option value]
+        switch -- $option {
+            -vcd     { set vcd $value }
+            -scope   { set scope $value }
+            -disable { set disabled $value }
+            -log     { set log_dir $value }
+            default  { fail "unknown option $option" }
+        }
+    }
+    if {[llength $argv] != 4} {
+        fail "usage: tclsh tcl/block/timing.tcl ?-vcd FILE -scope PATH? ?-disable PINS? ?-log DIR? TOP ROUTED LIBERTY OUTDIR"
+    }
+    lassign $argv top routed liberty outdir
+    if {($vcd eq "") != ($scope eq "")} {
+        fail "-vcd and -scope go together"
+    }
+
+    # inputs
+    set netlist [file join $routed 6_final_timing.v]
+    set spef [file join $routed 6_final.spef]
+    set inputs [list $netlist $spef $liberty]
+    if {$vcd ne ""} {
+        lappend inputs $vcd
+    }
+    foreach path $inputs {
+        if {![file isfile $path] || ![file readable $path]} {
+            fail "cannot read $path"
+        }
+    }
+
+    # OpenSTA into a scratch folder
+    file mkdir $outdir $log_dir
+    set scratch [file join $outdir .timing.[pid].tmp]
+    file delete -force $scratch
+    file mkdir $scratch
+    set log [file join $log_dir sta_${top}_[file rootname [file tail $liberty]].log]
+    set environment [list STA_TOP=$top STA_NETLIST=$netlist STA_LIBERTY=$liberty STA_SPEF=$spef \
+        STA_OUT=$scratch STA_MAX_DELAY=$max_delay_ns STA_LOAD_PIN=$load_pin \
+        STA_INPUT_SLEW=$input_slew]
+    if {$disabled ne ""} {
+        lappend environment STA_DISABLE=$disabled
+    }
+    if {$vcd ne ""} {
+        lappend environment STA_VCD=$vcd STA_SCOPE=$scope STA_PERIOD=$period_ns
+    }
+    set status [catch {
+        exec env {*}$environment sta -exit -no_init [file join $here sta.tcl] \
+            < /dev/null > $log 2>@1
+    } message]
+
+    # log
+    set channel [open $log]
+    set lines [split [read $channel] \n]
+    close $channel
+    set problems {}
+    set summary {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set known 0
+        foreach pattern $known_lines {
+            if {[regexp $pattern $line]} {
+                set known 1
+            }
+        }
+        if {!$known} {
+            lappend problems "$log:$number: $line"
+        } elseif {[string match "sta: *" $line]} {
+            lappend summary [string range $line 5 end]
+        }
+    }
+    if {$status != 0} {
+        lappend problems "OpenSTA failed: [lindex [split $message \n] 0]"
+    }
+    if {![llength [lsearch -all $summary "arrival *"]]} {
+        lappend problems "$log: no arrival reported"
+    }
+    if {$vcd ne "" && ![llength [lsearch -all $summary "power *"]]} {
+        lappend problems "$log: no power reported"
+    }
+    if {[llength $problems] > 0} {
+        file delete -force $scratch
+        foreach problem [lrange $problems 0 9] {
+            puts stderr "timing.tcl: $problem"
+        }
+        fail "no timing of $top; log in $log"
+    }
+
+    # results into place
+    set header "# Generated by tcl/block/timing.tcl from $netlist, $spef and $liberty; do not edit."
+    set channel [open [file join $scratch summary.txt] w]
+    puts $channel [join [concat [list $header] $summary] \n]
+    close $channel
+    set names {summary.txt timing.rpt}
+    if {$vcd ne ""} {
+        lappend names power.rpt
+    }
+    foreach name $names {
+        if {![file isfile [file join $scratch $name]]} {
+            file delete -force $scratch
+            fail "OpenSTA wrote no $name"
+        }
+    }
+    foreach name {summary.txt timing.rpt power.rpt} {
+        file delete [file join $outdir $name]
+    }
+    foreach name $names {
+        file rename -force [file join $scratch $name] [file join $outdir $name]
+    }
+    file delete -force $scratch
+    puts [join $summary \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {timing::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -27,8 +27,8 @@ The library has two commands, both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog, the hold and flip benches, the XOR netlist and the routed comparator |
-| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator, prints `signoff/pending` and runs the tests (pytest) |
+| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the hold and flip benches, the XOR netlist, the routed comparator and the flow's routed cases |
+| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator, times the routed blocks in OpenSTA (`make sta`), prints `signoff/pending` and runs the tests (pytest) |
 
 A netlist of library cells of your own is placed, routed and streamed into `build/block/TOP/` by
 
@@ -37,6 +37,8 @@ make block TOP=my_block NETLIST="my_block.v"
 ```
 
 where `TOP` is the top module, which must have ports. The flow stops with the file and line of a syntax error or of a cell that the library does not hold. A BLIF netlist in ATN_OPT's form is first turned into Verilog and CDL by `tclsh tcl/block/blif2v.tcl FILE.blif TOP OUTDIR`.
+
+Section 3 of `doc/library.rst`, "Using obthr12", gives the files and commands for OpenROAD, OpenSTA, Yosys, Icarus and ngspice.
 
 `make views` copies the freshly built LEF, Liberty, Verilog, benches and XOR netlist into `lef/`, `lib/`, `verilog/`, `benches/` and `block/`. `make pictures` draws the routed comparator with KLayout into `build/pictures/`. `make corners` characterises ff, sf and fs into `build/lib/` only, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
 
@@ -52,7 +54,8 @@ The flow needs the tools below on the PATH, with the kit under `$PDK_ROOT` (sky1
 | netgen | LVS, through `signoff` |
 | ngspice | device-size test, characterisation and benches |
 | OpenROAD | placement and routing of the blocks |
-| Icarus Verilog, Yosys | block simulation and Liberty reading |
+| OpenSTA (`sta`) | timing and power of the routed blocks |
+| Icarus Verilog, Yosys | block simulation, black-box linking and Liberty reading |
 | KLayout | DRC, through `signoff`, and pictures |
 | tclsh with tcllib | the project's own scripts |
 | `signoff` | the project's sign-off |
