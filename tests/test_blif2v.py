@@ -154,6 +154,17 @@ def test_fixture_converted(tmp_path):
 # Netlists that must stop with their line
 # ------------------------------------------------------------------------------
 
+# A case of tests/cases refused at its line, with nothing written
+def assert_refused(tmp_path, case, line, reason):
+    blif = CASES / f"blif_{case}.blif"
+    outdir = tmp_path / "out"
+    result = blif2v(blif, case, outdir)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr == f"blif2v.tcl: {blif}:{line}: {reason}\n"
+    assert not outdir.exists()
+
+
 @pytest.mark.parametrize("case, line, reason", [
     ("unknown_model",        7, "unknown model 'g44x1': the library has no g44 cell"),
     ("unknown_form",         7, "unknown model 'and2'"),
@@ -173,13 +184,7 @@ def test_fixture_converted(tmp_path):
     ("name_twice",           8, "instance name u_p_q_r given twice"),
 ])
 def test_bad_netlist_fails(tmp_path, case, line, reason):
-    blif = CASES / f"blif_{case}.blif"
-    outdir = tmp_path / "out"
-    result = blif2v(blif, case, outdir)
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert result.stderr == f"blif2v.tcl: {blif}:{line}: {reason}\n"
-    assert not outdir.exists()
+    assert_refused(tmp_path, case, line, reason)
 
 
 def test_missing_schematic_fails(tmp_path):
@@ -216,13 +221,7 @@ def test_missing_netlist_fails(tmp_path):
                          "which CDL ignores"),
 ])
 def test_bad_name_fails(tmp_path, case, line, reason):
-    blif = CASES / f"blif_{case}.blif"
-    outdir = tmp_path / "out"
-    result = blif2v(blif, case, outdir)
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert result.stderr == f"blif2v.tcl: {blif}:{line}: {reason}\n"
-    assert not outdir.exists()
+    assert_refused(tmp_path, case, line, reason)
 
 
 # Names just past each refusal: Verilog keywords are matched with their
@@ -422,13 +421,7 @@ def test_top_option(tmp_path, top, modules):
     ("model_no_end",        8, ".model inside model top of line 4, which has no .end"),
 ])
 def test_bad_hierarchy_fails(tmp_path, case, line, reason):
-    blif = CASES / f"blif_{case}.blif"
-    outdir = tmp_path / "out"
-    result = blif2v(blif, case, outdir)
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert result.stderr == f"blif2v.tcl: {blif}:{line}: {reason}\n"
-    assert not outdir.exists()
+    assert_refused(tmp_path, case, line, reason)
 
 
 @pytest.mark.parametrize("module, top, reason", [
