@@ -54,6 +54,9 @@ BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp
 BUILT_BLOCKS  := build/block/xor_dr.v build/block/xor_dr.cdl
 ROUTED        := $(addprefix build/block/cmp4_dr/,6_final.odb 6_final.def 6_final.v \
                                                   6_final.spef 6_final.gds report.txt)
+ROUTED_XOR    := $(addprefix build/block/xor_dr/,6_final.odb 6_final.def 6_final.v \
+                                                 6_final.spef 6_final.gds report.txt)
+XOR_PHASES    := build/xor_dnd/phases.sp
 ROUTE_SOURCES := $(BUILT_LEF) $(TT_LIBERTY) lef/obthr12_site.lef $(CELLS:%=mag/%.mag) signoff/obthr12.toml \
                  tcl/block/route.tcl tcl/block/pnr.tcl tcl/magic/stream.tcl tcl/magic/log.tcl \
                  tcl/magic/common.tcl tcl/cells.tcl tcl/config.tcl
@@ -66,10 +69,10 @@ SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl t
 CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 
-.PHONY: all lef gds extract lib verilog benches blocks routed cases block pictures views corners sizes
+.PHONY: all lef gds extract lib verilog benches blocks routed cases block phases pictures views corners sizes
 .PHONY: check check-icarus check-loads sta signoff pending test venv clean
 
-all: lef gds lib verilog benches blocks routed cases
+all: lef gds lib verilog benches blocks routed cases $(XOR_PHASES)
 
 lef: $(BUILT_LEF)
 
@@ -85,7 +88,7 @@ benches: $(BUILT_BENCHES)
 
 blocks: $(BUILT_BLOCKS)
 
-routed: $(ROUTED)
+routed: $(ROUTED) $(ROUTED_XOR)
 
 cases: $(ROUTED_CASES) $(FLOW_CASES:%=build/block/cases/%.cdl)
 
@@ -162,6 +165,10 @@ $(BUILT_BLOCKS) &: tests/fixtures/xor_delay_run.blif tcl/block/blif2v.tcl tcl/ce
 $(ROUTED) &: block/cmp4_dr.v build/block/xor_dr.v $(ROUTE_SOURCES)
 	tclsh tcl/block/route.tcl cmp4_dr build/block/cmp4_dr block/cmp4_dr.v build/block/xor_dr.v
 
+# The XOR block alone, signed off by signoff/xor_dr.toml
+$(ROUTED_XOR) &: block/xor_dr.v $(ROUTE_SOURCES)
+	tclsh tcl/block/route.tcl xor_dr build/block/xor_dr block/xor_dr.v
+
 # Netlists of the flow's own cases, written here in BLIF, each routed alone
 # and signed off by signoff/blocks.toml.
 build/block/cases/%.v build/block/cases/%.cdl: tests/cases/%.blif tcl/block/blif2v.tcl \
@@ -209,6 +216,24 @@ check-icarus: $(ICARUS_MODELS) $(ICARUS_NETLISTS)
 	tclsh tcl/block/icarus.tcl random -seeds 200 build/icarus/random \
 	    $(ICARUS_NETLISTS) $(ICARUS_MODELS) || status=1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Expected codes of the XOR bench
+# ------------------------------------------------------------------------------
+
+# Icarus runs the vectors of benches/xor_dnd.sp on the XOR netlist and
+# writes the bench's sources and the expected code of each phase.
+PHASES = tclsh tcl/bench/phases.tcl -top xor_dr tests/cases/xor_dnd.vec $(XOR_PHASES) \
+             block/xor_dr.v $(ICARUS_MODELS)
+
+$(XOR_PHASES): tests/cases/xor_dnd.vec block/xor_dr.v $(ICARUS_MODELS) \
+               tcl/bench/phases.tcl tcl/block/icarus.tcl
+	$(PHASES)
+
+# The same file written again whatever the age of its sources, for a
+# fault that patches the writer in a copy of the project
+phases:
+	$(PHASES)
 
 # ------------------------------------------------------------------------------
 # Timing and power of the routed blocks in OpenSTA

@@ -38,12 +38,15 @@ it, and CI prints the list.
      - ``make check`` ran only the main configuration, so the locked XOR rows
        never ran in CI. Per-phase codes were to be read from report.json,
        which holds only the worst value of each spec row.
-     - ``make check`` runs all three configurations. Icarus writes the
-       expected code of each phase before the bench runs, and the bench
-       compares it (``dnd.wrong_codes``). Per-phase levels are read from
-       spec/values.csv.
-     - ``signoff/xor_dr.toml`` with ``benches/xor_dnd.sp`` in ``make check``
-       (step 4)
+     - ``make check`` runs every configuration in ``signoff/``. Icarus
+       writes the expected code of each phase before the bench runs
+       (``build/xor_dnd/phases.sp``), and the bench compares it
+       (``dnd.wrong_codes``). signoff writes only the figures of rows to
+       spec/values.csv, so the bench prints each phase's samples into the
+       run's log. ``tests/test_phases.py`` compares the samples of a short
+       run of the same bench with that run's waveform.
+     - ``signoff/xor_dr.toml`` with ``benches/xor_dnd.sp`` in ``make check``,
+       and its fault ``xor_dnd_outputs_reversed`` (step 4)
    * - R2
      - high
      - ``blif2v.tcl`` named each instance after its output net, so instance

@@ -567,6 +567,70 @@ rails as the block's taps do. The mapping is given below.
      - g13x1
      - 2
 
+The XOR block is also placed and routed on its own (``build/block/xor_dr/``,
+five rows and a core of 16.56 by 20.40 um, 56.7 % filled by cells and taps)
+and signed off by ``signoff/xor_dr.toml``: drc, lvs and pex of the routed
+layout against ``block/xor_dr.cdl``, and the DATA-NULL-DATA bench
+``benches/xor_dnd.sp`` at tt, ss and ff. The bench reads its vectors and
+the expected code of each phase from ``build/xor_dnd/phases.sp``, which
+``tcl/bench/phases.tcl`` writes after running ``tests/cases/xor_dnd.vec`` on
+``block/xor_dr.v`` and the cells' Verilog models in Icarus. The vectors
+take the block from NULL through 16 cycles, each code of (i1, i2) with
+both orders of arrival and both orders of departure of the two inputs, one
+input moving a phase. Phases last 8 ns with 0.1 ns ramps, and each output
+drives one g22x1 input. The block is relaxed only inside: neither output
+rises before both inputs have arrived, and the code is held until both
+have left.
+
+The bench prints ``wrong_codes``, the phases whose sampled code differs
+from Icarus's, and ``worst_level``, the largest distance of a sample from
+its nearer rail as a share of the supply. The locked rows bound them at 0
+and 0.1. Each phase's samples (``z_0_pK``, ``z_1_pK``) and each output
+event's latency from the middle of the last input's ramp to half the
+supply (``latency_z_0_pK``) are printed in the run's log
+(``build/signoff/xor_dr/spec/dnd/CORNER/run.log``), because
+``spec/values.csv`` holds only the figures of rows. The table below gives
+the figures of ``signoff run signoff/xor_dr.toml`` of the step 4 landing,
+with the latencies taken as the worst over the four cycles of each code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt (1.8 V, 25 C)
+     - ss (1.6 V, 100 C)
+     - ff (1.95 V, -40 C)
+   * - wrong_codes
+     - 0
+     - 0
+     - 0
+   * - worst_level
+     - 5.5e-9
+     - 3.6e-8
+     - 4.4e-9
+   * - code 00, z_0 DATA / NULL (ps)
+     - 560 / 1017
+     - 911 / 1795
+     - 410 / 831
+   * - code 01, z_1 DATA / NULL (ps)
+     - 553 / 1062
+     - 914 / 1794
+     - 401 / 806
+   * - code 10, z_1 DATA / NULL (ps)
+     - 707 / 1568
+     - 1139 / 2613
+     - 504 / 1137
+   * - code 11, z_0 DATA / NULL (ps)
+     - 560 / 1078
+     - 935 / 1838
+     - 405 / 771
+
+Code 10 is the slowest, because z_1 then rises and falls through four
+levels (``and2_c0``, ``and2_0``, ``z_c2``, ``z_1``). NULL takes about twice
+as long as DATA, because a C-element resets through its two-high PMOS
+stack and the OR cells fall through their NOR's series PMOS.
+
 7.2 Comparator
 --------------
 

@@ -17,7 +17,7 @@ The template and the central four cells are drawn, with the tap and the fillers,
 | tap | n-well to VPWR, p-well to VGND | 1 | 1.877 | 0 |
 | fill1, fill2 | rails and wells | 1, 2 | 1.877, 3.754 | 0 |
 
-The four cells route in a real block. The first 4-bit dual-rail equality comparator, built from four copies of the relaxed XOR that ATN_OPT prints in its delay run, is placed and routed by OpenROAD on the library's rows (61 logic cells, 58.8 % of the core filled by cells and taps) and passes the routed check of `signoff run`. Four more netlists written for the flow, of 1 to 160 cells and one with submodules, are routed by `make cases` and signed off by `signoff/blocks.toml`.
+The four cells route in a real block. The first 4-bit dual-rail equality comparator, built from four copies of the relaxed XOR that ATN_OPT prints in its delay run, is placed and routed by OpenROAD on the library's rows (61 logic cells, 58.8 % of the core filled by cells and taps) and passes the routed check of `signoff run`. The XOR block is also routed on its own and judged by `signoff/xor_dr.toml`. Its extracted layout, driven through DATA, NULL and DATA for all four dual-rail codes with both orders of arrival and of departure, gives at tt, ss and ff the codes that Icarus gives for the same vectors. Four more netlists written for the flow, of 1 to 160 cells and one with submodules, are routed by `make cases` and judged by `signoff/blocks.toml`. Both configurations end OPEN only on the lvs item of the tap cell, which signoff's analog kind cannot match (a `tool:` row of `signoff/pending`).
 
 The template, the cells, their characterisation and the blocks are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
@@ -27,7 +27,7 @@ The library has two commands, both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the hold and flip benches, the XOR netlist, the routed comparator and the flow's routed cases |
+| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the hold and flip benches, the XOR netlist, the routed comparator and XOR block, the XOR bench's expected codes from Icarus and the flow's routed cases |
 | `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator, times the routed blocks in OpenSTA (`make sta`), prints `signoff/pending` and runs the tests (pytest) |
 
 A netlist of library cells of your own is placed, routed and streamed into `build/block/TOP/` by
