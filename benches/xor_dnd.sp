@@ -9,9 +9,9 @@
 * z_0 and z_1 are sampled at its end.
 *
 * A phase lasts 8 ns. The slowest output event is z_1 going to NULL at
-* ss (1.6 V, 100 C), 2.6 ns after the last input leaves (signoff sim of
-* this bench with 4 ns phases), so each sample is taken at three times
-* the slowest latency.
+* ss (1.6 V, 100 C), 2.7 ns after the last input leaves (signoff run with
+* the g22x2 of step 5), so each sample is taken at about three times the
+* slowest latency.
 
 .param tphase = 8n
 .param tramp  = 0.1n

@@ -24,15 +24,15 @@ module xor_dr (i1_0, i1_1, i2_0, i2_1, z_0, z_1);
     wire   z_c3;
 
     g12x1 u_and1_and1_0 (.a(i1_0), .b(i2_1), .O(and1_0));
-    g22x1 u_and2_and2_1 (.a(i1_0), .b(i2_1), .O(and2_1));
-    g22x1 u_z_z_c1 (.a(and1_0), .b(and2_1), .O(z_c1));
-    g22x1 u_and1_and1_1 (.a(i1_1), .b(i2_0), .O(and1_1));
-    g22x1 u_and2_and2_c0 (.a(i1_1), .b(i2_0), .O(and2_c0));
-    g22x1 u_and2_and2_c1 (.a(i1_1), .b(i2_1), .O(and2_c1));
-    g22x1 u_and2_and2_c2 (.a(i1_0), .b(i2_0), .O(and2_c2));
+    g22x2 u_and2_and2_1 (.a(i1_0), .b(i2_1), .O(and2_1));
+    g22x2 u_z_z_c1 (.a(and1_0), .b(and2_1), .O(z_c1));
+    g22x2 u_and1_and1_1 (.a(i1_1), .b(i2_0), .O(and1_1));
+    g22x2 u_and2_and2_c0 (.a(i1_1), .b(i2_0), .O(and2_c0));
+    g22x2 u_and2_and2_c1 (.a(i1_1), .b(i2_1), .O(and2_c1));
+    g22x2 u_and2_and2_c2 (.a(i1_0), .b(i2_0), .O(and2_c2));
     g13x1 u_and2_and2_0 (.a(and2_c0), .b(and2_c1), .c(and2_c2), .O(and2_0));
-    g22x1 u_z_z_c2 (.a(and1_1), .b(and2_0), .O(z_c2));
-    g22x1 u_z_z_c3 (.a(and1_1), .b(and2_1), .O(z_c3));
+    g22x2 u_z_z_c2 (.a(and1_1), .b(and2_0), .O(z_c2));
+    g22x2 u_z_z_c3 (.a(and1_1), .b(and2_1), .O(z_c3));
     g13x1 u_z_z_1 (.a(z_c1), .b(z_c2), .c(z_c3), .O(z_1));
-    g22x1 u_z_z_0 (.a(and1_0), .b(and2_0), .O(z_0));
+    g22x2 u_z_z_0 (.a(and1_0), .b(and2_0), .O(z_0));
 endmodule

@@ -139,8 +139,10 @@ it, and CI prints the list.
        limiter (a 1.0 um reset PMOS let a 2.5 um limiter flip at sf). Step 1
        draws reset PMOS of 0.84 um in g22x1 and 1.0 um in g33x1. The size
        test runs before characterisation.
-     - Size test (step 1), ``benches/flip.sp`` at five corners (step 2),
-       g24w2x1 itself in step 5
+     - Size test (step 1), ``benches/flip.sp`` at five corners (step 2).
+       g24w2x1 (step 5) has a 4 x 1.5/0.15 um reset stack against a
+       0.42/1.45 um limiter, and its flip rows in ``signoff/keeper.toml``
+       run at all five corners, nominal and over 30 mismatch samples
    * - R11
      - high
      - The hold rows passed with no keeper at all. A g22x1 with its keeper
@@ -180,7 +182,8 @@ it, and CI prints the list.
        threshold, derived from ``tcl/cells.tcl``. A vector that sets the
        gate is refused, with a test.
      - ``benches/hold.sp`` and its vector test for the central cells
-       (step 2), for g23x1 and g24w2x1 in step 5
+       (step 2), and for g23x1 and g24w2x1 with their locked hold rows
+       (step 5)
    * - R14
      - high
      - The comparator of the first plan was not delay-insensitive. y_1 =

@@ -86,6 +86,23 @@ Pins follow the naming of the ATN_OPT threshold library: inputs ``a``,
      - 5
      - 9.384
      - 8
+   * - g22x2
+     - C-element of a and b with an output stage of twice the drive
+     - 10
+     - 18.768
+     - 12
+   * - g23x1
+     - 2-of-3 gate with hysteresis, O rises when two of a, b and c are high
+       and falls when all three are low
+     - 12
+     - 22.522
+     - 14
+   * - g24w2x1
+     - 2-of-4 gate with hysteresis and a weighted 2, O rises when a is high
+       or two of b, c and d are high and falls when all four are low
+     - 13
+     - 24.398
+     - 16
    * - tap
      - well tap
      - 1
@@ -264,9 +281,39 @@ long channel hangs on Z. The sizes are given below, in um.
      - 0.42, 0.42
      - 0.42/2.0
      - 0.42/1.0
+   * - g22x2
+     - 2 x 0.42/0.15
+     - 2 x 0.84/0.15
+     - 2 x 0.42, 2 x 0.84
+     - 0.42, 0.42
+     - 0.42/1.78
+     - 0.42/1.0
+   * - g23x1
+     - a(b + c) + bc, 5 x 0.42/0.15
+     - 3 x 1.26/0.15
+     - 0.42, 0.84
+     - 0.42, 0.42
+     - 0.42/1.38
+     - 0.42/1.0
+   * - g24w2x1
+     - a + b(c + d) + cd, 6 x 0.42/0.15
+     - 4 x 1.5/0.15
+     - 0.42, 0.84
+     - 0.42, 0.42
+     - 0.42/1.45
+     - 0.42/1.0
 
 Output and keeper devices have L 0.15. The g22x1 NMOS limiter is the longest
-that fits its nine sites. The OR gates g12x1 and g13x1 use the same output
+that fits its nine sites. g22x2 is g22x1 with its output inverter drawn as
+two fingers. In g23x1 the set network takes two strips of diffusion, which
+leaves room in twelve sites for a 1.38 um NMOS limiter only, so its reset
+stack is 1.26 um wide, against 1.0 um in g33x1, to keep the keeper the
+weaker at sf. g24w2x1 has the four-high reset stack, which is weakest at sf,
+so its stack is 1.5 um wide against a 1.45 um NMOS limiter, the longest
+that a straight limiter can take in 13 sites. In schematic runs at tt with
+5 fF, every pair of stack width and limiter length that flipped with margin
+at all five corners drew 52 to 56 fJ a DATA-NULL-DATA cycle, so the pair
+was chosen by the width of the cell. These runs are not kept in the project. The OR gates g12x1 and g13x1 use the same output
 inverter, with a 0.84 um PMOS, after a NOR of 0.42/0.15 devices.
 
 The NMOS limiter opposes the PMOS reset stack, which is weakest at the sf
@@ -306,10 +353,11 @@ the characteriser does. With the default trapezoidal method, the 1 us steps
 of the 100 us hold rang until the floating stack nodes flipped g33x1 in 3 of
 30 samples at ss. The hold and flip rows also run over 30 mismatch samples
 (the ``*_mismatch`` rows), in which every sample must hold and flip. The
-figures below come from ``signoff sim`` of ``signoff/keeper.toml`` and
-``signoff/obthr12.toml`` (nominal, and the worst of 30 samples), with the
-limits of 5 ns and 0.9 of the supply. The hold rows are locked at tt and ss
-only.
+figures below come from ``signoff run`` of ``signoff/keeper.toml`` and
+``signoff/obthr12.toml`` at step 5 (nominal, and the worst of 30 samples),
+with the limits of 5 ns and 0.9 of the supply. The hold rows are locked at
+tt and ss only. The slowest flip of every corner is a g24w2x1 reset, whose
+four-high PMOS stack pulls Z up against the keeper.
 
 .. list-table::
    :header-rows: 1
@@ -324,38 +372,80 @@ only.
      - Limit
    * - g22x1 set (ns)
      - 0.191
-     - 0.302
-     - 0.142
+     - 0.301
+     - 0.143
      - 0.191
      - 0.200
      - 5
    * - g22x1 reset (ns)
-     - 0.331
-     - 0.466
-     - 0.291
-     - 0.415
+     - 0.327
+     - 0.462
      - 0.286
+     - 0.409
+     - 0.283
      - 5
    * - g33x1 set (ns)
      - 0.234
-     - 0.390
-     - 0.167
-     - 0.227
-     - 0.258
+     - 0.389
+     - 0.168
+     - 0.226
+     - 0.256
      - 5
    * - g33x1 reset (ns)
-     - 0.459
-     - 0.638
-     - 0.442
-     - 0.610
-     - 0.385
+     - 0.455
+     - 0.634
+     - 0.434
+     - 0.605
+     - 0.381
+     - 5
+   * - g22x2 set (ns)
+     - 0.175
+     - 0.288
+     - 0.126
+     - 0.166
+     - 0.193
+     - 5
+   * - g22x2 reset (ns)
+     - 0.345
+     - 0.486
+     - 0.304
+     - 0.434
+     - 0.292
+     - 5
+   * - g23x1 set (ns)
+     - 0.230
+     - 0.376
+     - 0.167
+     - 0.221
+     - 0.250
+     - 5
+   * - g23x1 reset (ns)
+     - 0.421
+     - 0.580
+     - 0.421
+     - 0.561
+     - 0.355
+     - 5
+   * - g24w2x1 set (ns)
+     - 0.246
+     - 0.409
+     - 0.175
+     - 0.234
+     - 0.271
+     - 5
+   * - g24w2x1 reset (ns)
+     - 0.544
+     - 0.741
+     - 0.612
+     - 0.756
+     - 0.452
      - 5
    * - slowest flip, 30 samples (ns)
-     - 0.547
-     - 0.755
-     - 0.598
-     - 0.795
-     - 0.447
+     - 0.620
+     - 0.856
+     - 0.981
+     - 0.996
+     - 0.520
      - 5
    * - g22x1 hold1, hold0
      - 0.990, 0.993
@@ -367,6 +457,27 @@ only.
    * - g33x1 hold1, hold0
      - 0.990, 0.992
      - 0.986, 0.988
+     - not run
+     - not run
+     - not run
+     - 0.9
+   * - g22x2 hold1, hold0
+     - 0.994, 0.996
+     - 0.992, 0.994
+     - not run
+     - not run
+     - not run
+     - 0.9
+   * - g23x1 hold1, hold0
+     - 0.993, 0.996
+     - 0.990, 0.994
+     - not run
+     - not run
+     - not run
+     - 0.9
+   * - g24w2x1 hold1, hold0
+     - 0.990, 0.994
+     - 0.988, 0.992
      - not run
      - not run
      - not run
@@ -561,14 +672,14 @@ rails as the block's taps do. The mapping is given below.
      - g12x1
      - 1 (eager false rail of block ``and1``)
    * - g22x3
-     - g22x1, the only g22 drawn
+     - g22x2, the strongest g22 drawn
      - 9
    * - g13x0
      - g13x1
      - 2
 
 The XOR block is also placed and routed on its own (``build/block/xor_dr/``,
-five rows and a core of 16.56 by 20.40 um, 56.7 % filled by cells and taps)
+five rows and a core of 17.94 by 20.40 um, 56.9 % filled by cells and taps)
 and signed off by ``signoff/xor_dr.toml``: drc, lvs and pex of the routed
 layout against ``block/xor_dr.cdl``, and the DATA-NULL-DATA bench
 ``benches/xor_dnd.sp`` at tt, ss and ff. The bench reads its vectors and
@@ -590,8 +701,8 @@ event's latency from the middle of the last input's ramp to half the
 supply (``latency_z_0_pK``) are printed in the run's log
 (``build/signoff/xor_dr/spec/dnd/CORNER/run.log``), because
 ``spec/values.csv`` holds only the figures of rows. The table below gives
-the figures of ``signoff run signoff/xor_dr.toml`` of the step 4 landing,
-with the latencies taken as the worst over the four cycles of each code.
+the figures of ``signoff run signoff/xor_dr.toml`` with the g22x2 of step
+5, with the latencies taken as the worst over the four cycles of each code.
 
 .. list-table::
    :header-rows: 1
@@ -606,25 +717,25 @@ with the latencies taken as the worst over the four cycles of each code.
      - 0
      - 0
    * - worst_level
-     - 5.5e-9
-     - 3.6e-8
-     - 4.4e-9
+     - 7.5e-9
+     - 3.5e-8
+     - 6.3e-9
    * - code 00, z_0 DATA / NULL (ps)
-     - 560 / 1017
-     - 911 / 1795
-     - 410 / 831
+     - 504 / 1035
+     - 819 / 1709
+     - 357 / 834
    * - code 01, z_1 DATA / NULL (ps)
-     - 553 / 1062
-     - 914 / 1794
-     - 401 / 806
+     - 517 / 1107
+     - 855 / 1871
+     - 367 / 854
    * - code 10, z_1 DATA / NULL (ps)
-     - 707 / 1568
-     - 1139 / 2613
-     - 504 / 1137
+     - 655 / 1611
+     - 1082 / 2698
+     - 481 / 1124
    * - code 11, z_0 DATA / NULL (ps)
-     - 560 / 1078
-     - 935 / 1838
-     - 405 / 771
+     - 512 / 1060
+     - 845 / 1802
+     - 362 / 822
 
 Code 10 is the slowest, because z_1 then rises and falls through four
 levels (``and2_c0``, ``and2_0``, ``z_c2``, ``z_1``). NULL takes about twice

@@ -16,7 +16,7 @@ FIXTURE = Path("tests") / "fixtures" / "xor_delay_run.blif"
 LIBRARY = CASES / "blif_library.toml"
 STUBS = CASES / "blif_cdl"
 LIBERTY = Path("lib") / "obthr12__tt_025C_1v80.lib"
-MODELS = [Path("verilog") / f"{cell}.v" for cell in ("g12x1", "g13x1", "g22x1", "g33x1")]
+MODELS = [Path("verilog") / f"{cell}.v" for cell in ("g12x1", "g13x1", "g22x1", "g22x2", "g33x1")]
 CONFIG = Path("signoff") / "obthr12.toml"
 
 
@@ -141,7 +141,8 @@ def test_fixture_converted(tmp_path):
         in (tmp_path / "xor_dr.cdl").read_text().splitlines()
 
     cells = [cell for cell, name, pins in found]
-    assert {cell: cells.count(cell) for cell in set(cells)} == {"g12x1": 1, "g22x1": 9, "g13x1": 2}
+    # g22x3 maps to g22x2, the strongest g22 drawn
+    assert {cell: cells.count(cell) for cell in set(cells)} == {"g12x1": 1, "g22x2": 9, "g13x1": 2}
     nets = set(re.findall(r"\((\w+)\)", verilog))
     for cell, name, pins in found:
         tag_net = re.match(r"u_(and1|and2|z)_(\w+)$", name)
@@ -475,7 +476,7 @@ def test_comparator_compiles(xor_netlist, tmp_path):
 # refused by both tools, or the compile test above could not fail.
 def test_instance_named_as_port_refused(tmp_path):
     text = (ROOT / "block" / "xor_dr.v").read_text()
-    line = "    g22x1 u_z_z_0 (.a(and1_0), .b(and2_0), .O(z_0));\n"
+    line = "    g22x2 u_z_z_0 (.a(and1_0), .b(and2_0), .O(z_0));\n"
     assert text.count(line) == 1
     xor = tmp_path / "xor_dr.v"
     xor.write_text(text.replace(line, line.replace("u_z_z_0", "z_0")))

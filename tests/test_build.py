@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk")
 GIT = ["git", "-c", "user.name=obthr12 tests", "-c", "user.email=tests@obthr12.invalid"]
+# The cases below write a list of seven cells in place of the project's own.
 CELL_LINE = 'cells     = ["g22x1", "g33x1", "g12x1", "g13x1", "tap", "fill1", "fill2"]'
 CELLS = ["g22x1", "g33x1", "g12x1", "g13x1", "tap", "fill1", "fill2"]
 
@@ -123,8 +124,9 @@ def planned_cells(result):
 def rewrite_cells(project, text):
     config = project / "signoff/obthr12.toml"
     old = config.read_text()
-    assert old.count(CELL_LINE) == 1
-    config.write_text(old.replace(CELL_LINE, text))
+    lines = re.findall(r"^cells +=.*$", old, re.MULTILINE)
+    assert len(lines) == 1
+    config.write_text(old.replace(lines[0], text))
 
 
 @pytest.mark.parametrize("text", [

@@ -17,7 +17,7 @@ FAULTS = ROOT / "tests" / "faults"
 COMPARATOR = ROOT / "block" / "cmp4_dr.v"
 XOR = ROOT / "block" / "xor_dr.v"
 NOVY = CASES / "cmp4_dr_novy.v"
-MODELS = {cell: ROOT / "verilog" / f"{cell}.v" for cell in ("g12x1", "g13x1", "g22x1", "g33x1")}
+MODELS = {cell: ROOT / "verilog" / f"{cell}.v" for cell in ("g12x1", "g13x1", "g22x1", "g22x2", "g33x1")}
 INSTANCES = 61
 
 FAILURE = re.compile(r"^icarus\.tcl: (?:exhaustive|random): (?:seed (\d+) )?"
@@ -350,9 +350,10 @@ def test_done_never_rising_stops_the_run(tmp_path, slow):
     netlist = edited(COMPARATOR, tmp_path / "cmp4_dr.v", ".c(veq)", ".c(eq_1)")
     models = {}
     if slow:
-        models["g12x1"] = edited(MODELS["g12x1"], tmp_path / "g12x1.v",
-                                 "(a => O) = (0.1566529, 0.3068363)",
-                                 "(a => O) = (0.1566529, 0.9000000)")
+        text = MODELS["g12x1"].read_text()
+        path = re.search(r"\(a => O\) = \(([0-9.]+), [0-9.]+\)", text)
+        models["g12x1"] = edited(MODELS["g12x1"], tmp_path / "g12x1.v", path.group(0),
+                                 f"(a => O) = ({path.group(1)}, 0.9000000)")
     largest = max(largest_delay(path) for path in dict(MODELS, **models).values())
     assert (largest == 0.9) == slow
     bound = math.ceil(INSTANCES * largest * 1000)
@@ -380,7 +381,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_model_fails(tmp_path):
-    files = [COMPARATOR, XOR, MODELS["g12x1"], MODELS["g22x1"], MODELS["g33x1"]]
+    files = [COMPARATOR, XOR, MODELS["g12x1"], MODELS["g22x1"], MODELS["g22x2"], MODELS["g33x1"]]
     result = icarus("random", tmp_path / "out", files)
     assert result.returncode == 1
     assert result.stderr.strip() == "icarus.tcl: no model of g13x1, instance u_x0.u_and2_and2_0"
@@ -399,7 +400,7 @@ def test_garbled_model_fails_to_compile(tmp_path):
     (XOR, "    wire   z_c2;\n", "",
      "xor_dr.v:33: net z_c2 of u_z_z_c2 is not declared in xor_dr"),
     (XOR, ".O(and2_c1));", ".O(and2_c1))",
-     "xor_dr.v:31: '.O(and2_c1)) g22x1 u_and2_and2_c2 (.a(i1_0)' is not a connection .PIN(NET)"),
+     "xor_dr.v:31: '.O(and2_c1)) g22x2 u_and2_and2_c2 (.a(i1_0)' is not a connection .PIN(NET)"),
     (XOR, "endmodule", "", "xor_dr.v: module xor_dr has no endmodule"),
     (XOR, "    wire   z_c3;\n", "    wire   z_c3;\n    assign z_c3 = 1'b0;\n",
      "xor_dr.v:25: not a structural statement: assign z_c3 = 1'b0"),

@@ -16,7 +16,7 @@ BENCH = ROOT / "benches" / "xor_dnd.sp"
 VECTORS = ROOT / "tests" / "cases" / "xor_dnd.vec"
 XOR = ROOT / "block" / "xor_dr.v"
 XOR_CDL = ROOT / "block" / "xor_dr.cdl"
-MODELS = [ROOT / "verilog" / f"{cell}.v" for cell in ("g12x1", "g13x1", "g22x1", "g33x1")]
+MODELS = [ROOT / "verilog" / f"{cell}.v" for cell in ("g12x1", "g13x1", "g22x1", "g22x2", "g33x1")]
 EXTRACTED = ROOT / "build" / "extracted"
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -292,7 +292,7 @@ def test_bench_without_phases_fails(tmp_path):
 # The bench's samples of a short run on the extracted cells are read again
 # from the waveform that the same run writes, at each phase's end.
 def test_samples_match_the_waveform(tmp_path):
-    cells = [EXTRACTED / f"{cell}.spice" for cell in ("g12x1", "g13x1", "g22x1")]
+    cells = [EXTRACTED / f"{cell}.spice" for cell in ("g12x1", "g13x1", "g22x1", "g22x2")]
     for path in cells:
         assert path.exists(), f"{path} is missing: make extract"
     names = [name for name in phase_names() if name == "null" or

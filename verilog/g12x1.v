@@ -50,8 +50,8 @@ module g12x1 (
     g12x1_table function_table (O, a, b);
 
     specify
-        (a => O) = (0.1566529, 0.3068363);
-        (b => O) = (0.1629000, 0.3278804);
+        (a => O) = (0.1566527, 0.3068526);
+        (b => O) = (0.1628985, 0.3278822);
     endspecify
 endmodule
 `endcelldefine

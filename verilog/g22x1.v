@@ -56,8 +56,8 @@ module g22x1 (
     g22x1_table function_table (O, a, b);
 
     specify
-        (a => O) = (0.2332103, 0.3714843);
-        (b => O) = (0.2222970, 0.3735172);
+        (a => O) = (0.2331909, 0.3714913);
+        (b => O) = (0.2222827, 0.3735150);
     endspecify
 endmodule
 `endcelldefine

@@ -45,6 +45,33 @@ module g13x1 (
 endmodule
 
 (* blackbox *)
+module g22x2 (
+    input  wire a,
+    input  wire b,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
+module g23x1 (
+    input  wire a,
+    input  wire b,
+    input  wire c,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
+module g24w2x1 (
+    input  wire a,
+    input  wire b,
+    input  wire c,
+    input  wire d,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
 module tap ();
 endmodule
 

@@ -63,6 +63,45 @@ module g13x1 (
 endmodule
 
 (* blackbox *)
+module g22x2 (
+    input  wire a,
+    input  wire b,
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
+module g23x1 (
+    input  wire a,
+    input  wire b,
+    input  wire c,
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
+module g24w2x1 (
+    input  wire a,
+    input  wire b,
+    input  wire c,
+    input  wire d,
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
 module tap (
     input  wire VGND,
     input  wire VPWR

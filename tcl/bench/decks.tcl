@@ -14,11 +14,14 @@ namespace eval decks {
     variable settle_s      1000
     variable settle_step_s 1
 
-    # Flip bench
-    variable flip_ns      6
-    variable after_ns     10
+    # Flip bench. A flip is bounded at 5 ns by its rows, so the run stops
+    # half a nanosecond later. This window and steps of up to 20 ps moved
+    # no flip time by more than 1.3 % against a 16 ns run in 10 ps steps
+    # (sf, every cell with hysteresis), in half the time.
+    variable flip_ns      3
+    variable after_ns     5.5
     variable load_ff      5
-    variable flip_step_ps 10
+    variable flip_step_ps 20
 }
 
 source [file join $decks::root tcl cells.tcl]

@@ -96,9 +96,11 @@ proc simulate {corner logic rundir extracted log} {
     # so that a size without a valid model stops the run.
     write_text [file join $rundir .spiceinit] "set ngbehavior=hsa\n"
 
+    # Output is line buffered, because a block-buffered measure line was cut
+    # in two by the model warnings that ngspice writes unbuffered to stderr.
     set started [clock milliseconds]
     set status [catch {
-        exec sh -c {cd "$1" && exec ngspice -b char.sp > ngspice.log.tmp 2>&1 < /dev/null} sh $rundir
+        exec sh -c {cd "$1" && exec stdbuf -oL ngspice -b char.sp > ngspice.log.tmp 2>&1 < /dev/null} sh $rundir
     } message]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$status} {

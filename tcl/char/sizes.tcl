@@ -290,7 +290,7 @@ proc run_corners {rundir names} {
     foreach corner $names {
         set output($corner) ""
         cd [file join $rundir $corner]
-        set channel [open |[list ngspice -b sizes.sp < /dev/null 2>@1] r]
+        set channel [open |[list stdbuf -oL ngspice -b sizes.sp < /dev/null 2>@1] r]
         cd $here
         fconfigure $channel -blocking 0 -translation binary
         fileevent $channel readable [list collect $corner $channel]

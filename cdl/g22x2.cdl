@@ -1,0 +1,33 @@
+* ==============================================================================
+* g22x2.cdl   2-input C-element, double drive
+* ==============================================================================
+
+.SUBCKT g22x2 a b VGND VNB VPB VPWR O
+*.PININFO a:I b:I VGND:I VNB:I VPB:I VPWR:I O:O
+
+* set network
+XMN1 Z   a    n1   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN2 n1  b    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+
+* reset network
+XMP1 Z   a    p1   VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMP2 p1  b    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+
+* output inverter, two fingers
+XMN0A O  Z    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMN0B O  Z    VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+XMP0A O  Z    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XMP0B O  Z    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+
+* keeper
+XMN3 Z   O    kn   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+* Limiter 0.42/1.78 um, gate on VPWR. It sits at the VGND end, so its long
+* channel never loads Z, and its length keeps the keeper weaker than the
+* reset stack at every corner.
+XMN4 kn  VPWR VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=1.78
+XMP3 Z   O    kp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* Limiter 0.42/1.0 um, gate on VGND. It sits at the VPWR end, so its long
+* channel never loads Z, and its length keeps the keeper weaker than the set
+* stack at every corner.
+XMP4 kp  VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+.ENDS

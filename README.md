@@ -6,7 +6,7 @@ Every view is rebuilt from two hand-made sources per cell, the Magic layout in `
 
 ## 1. Status
 
-The template and the central four cells are drawn, with the tap and the fillers, and the four are characterised at tt and ss. The table below lists each cell as it stands, with the areas that `signoff run` reports (figure `CELL.area_um2`).
+The template, the central four cells, the double-drive C-element g22x2 and the gates g23x1 and g24w2x1 are drawn, with the tap and the fillers, and the seven logic cells are characterised at tt and ss. The table below lists each cell as it stands, with the areas that `signoff run` reports (figure `CELL.area_um2`).
 
 | Cell | Function | Sites | Area (um2) | Devices |
 |---|---|---|---|---|
@@ -14,6 +14,9 @@ The template and the central four cells are drawn, with the tap and the fillers,
 | g33x1 | 3-input C-element, weak static feedback | 11 | 20.645 | 12 |
 | g12x1 | OR2 (NOR2 and inverter) | 4 | 7.507 | 6 |
 | g13x1 | OR3 (NOR3 and inverter) | 5 | 9.384 | 8 |
+| g22x2 | 2-input C-element, double drive | 10 | 18.768 | 12 |
+| g23x1 | 2-of-3 gate with hysteresis | 12 | 22.522 | 14 |
+| g24w2x1 | 2-of-4 gate with hysteresis, input a weighted 2 | 13 | 24.398 | 16 |
 | tap | n-well to VPWR, p-well to VGND | 1 | 1.877 | 0 |
 | fill1, fill2 | rails and wells | 1, 2 | 1.877, 3.754 | 0 |
 
