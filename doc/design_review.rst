@@ -18,7 +18,8 @@ starts.
 
 The findings, their failing cases and where each is covered are listed in
 the table below. R14 to R18 come from a second review, of the plan as
-changed after step 1, and R20 to R22 from a third, after step 3. P1 was
+changed after step 1, R19 from an event simulation of the full comparator,
+and R20 to R22 from a third review, after step 3. P1 was
 found while the architecture was written, and P2 and P3 by probes of the
 landed cells. They are kept here with the rest. A covering test that belongs
 to a later step stands as a row in ``signoff/pending`` until that step adds
@@ -243,6 +244,19 @@ it, and CI prints the list.
      - One table of measured figures with its set-up, in architecture
        section 2.3.
      - None needed
+   * - R19
+     - high
+     - The full comparator took veq from the unbuffered eq rails and built
+       v0 and v2, which nothing read. With a fresh delay for every event,
+       183 of 300 seeds failed: the buffered done rose before an eq port
+       was valid, or an eq port was still high when done fell. With v0 and
+       v2 built, 238 of 300 failed.
+     - veq reads the buffered eq ports, v0 and v2 are not built, and every
+       output buffer and validity gate feeds done.
+     - ``make check-icarus`` on ``block/cmp4_dr.v`` (exhaustive and random
+       runs with a delay for every event), and
+       ``tests/cases/cmp4_dr_unbuffered_veq.v``, which the random run must
+       fail (step 5, part 2)
    * - R20
      - medium
      - The block flow took a fixed placement density (utilisation plus

@@ -53,8 +53,8 @@ and the library starts at 0.42 um. The difference stands in
 =======
 
 Pins follow the naming of the ATN_OPT threshold library: inputs ``a``,
-``b``, ``c``, output ``O``, supplies ``VPWR``, ``VGND``, ``VPB`` and
-``VNB``. The cells drawn so far are listed below. Areas are the figure
+``b``, ``c``, ``d``, output ``O`` (``HI`` and ``LO`` for the tie), supplies
+``VPWR``, ``VGND``, ``VPB`` and ``VNB``. The cells drawn so far are listed below. Areas are the figure
 ``CELL.area_um2`` of ``signoff run``.
 
 .. list-table::
@@ -103,6 +103,23 @@ Pins follow the naming of the ATN_OPT threshold library: inputs ``a``,
      - 13
      - 24.398
      - 16
+   * - invx1
+     - inverter
+     - 3
+     - 5.630
+     - 2
+   * - bufx2
+     - buffer of twice the drive, an inverter into an output inverter of two
+       fingers
+     - 4
+     - 7.507
+     - 6
+   * - tiehl
+     - tie, HI at VPWR and LO at VGND, each driven by a transistor whose
+       gate a diode-connected device of the other type holds
+     - 3
+     - 5.630
+     - 4
    * - tap
      - well tap
      - 1
@@ -169,10 +186,12 @@ lie.
     tapcell -distance 6.44 -tapcell_master tap
     filler_placement {fill2 fill1}
 
-``repair_design``, ``repair_timing`` and timing-driven placement stop with
-"[ERROR RSZ-0022] no buffers found", because the library holds no buffer
-until bufx2 is drawn. Nothing in a dual-rail block needs them, and the
-project's flow runs neither.
+``repair_design``, ``repair_timing`` and timing-driven placement insert
+bufx2 where a net breaks a limit. A buffer on one branch of a fork delays
+that branch alone, which the completion detection of a dual-rail block does
+not allow for, so the project's flow runs none of them. A flow that does
+should first keep the buffer out with ``set_dont_use bufx2``, after which
+the resizer stops with "[ERROR RSZ-0022] no buffers found".
 
 3.2 Timing
 ----------
@@ -549,6 +568,17 @@ with O named in the condition of a hold state. The run fails on any error
 line or unread line in the ngspice log, on a missing measurement and on an
 output that has not settled within 2 % of its rail by the end of its window.
 
+The tie has no arc. Its Liberty cell gives HI and LO as the constant
+functions 1 and 0, with the leakage of its one static state, which is
+simulated with each output on its own node. ngspice writes its measures
+line-buffered into the log, because a block-buffered measure line was once
+cut in two by the model warnings that it writes unbuffered.
+
+The nine logic cells and the tie take 162 circuits a corner. On 8 cores,
+with tt and ss side by side, the run of step 5 took 934 s at tt and 1014 s
+at ss. With the seven threshold cells alone a 2-core CI run took 851 s and
+934 s.
+
 6 Timing and power
 ==================
 
@@ -747,8 +777,7 @@ stack and the OR cells fall through their NOR's series PMOS.
 
 ``block/cmp4_dr.v`` compares two 4-bit dual-rail words a and b with four
 XOR blocks, x_i = a_i XOR b_i, so rail x_i_0 is high when the bits are
-equal. It uses only g22x1, g33x1, g12x1 and g13x1 with the tap and the
-fillers. Its signals are given below.
+equal. It uses every cell of the library. Its signals are given below.
 
 .. list-table::
    :header-rows: 1
@@ -764,19 +793,41 @@ fillers. Its signals are given below.
      - C3(x0_0, x1_0, x2_0), and x0_1 + x1_1 + x2_1 (eager)
      - g33x1, g13x1
    * - eq_1, eq_0
-     - C(y_1, x3_0), and y_0 + x3_1 (eager)
-     - g22x1, g12x1
-   * - v0 to v3, vy, veq
-     - OR of the two rails of x_i, y and eq
+     - C(y_1, x3_0), and y_0 + x3_1 (eager), each port through a buffer
+     - g22x1, g12x1, two bufx2
+   * - v1, v3, vy
+     - OR of the two rails of x1, x3 and y
      - g12x1
+   * - veq
+     - OR of the buffered eq ports
+     - g12x1
+   * - t01
+     - C(x0_0 + x0_1, v1), as a 2-of-3 gate, because the two rails of x0
+       are never high together
+     - g23x1
+   * - t23
+     - C(x2_0 + x2_1, v3), as g24w2x1 with input a tied low
+     - g24w2x1, tiehl
+   * - tv
+     - C(vy, veq)
+     - g22x1
    * - done
-     - C(C3(v0, v1, v2), C3(v3, vy, veq))
-     - two g33x1, g22x1
+     - C3(t01, t23, tv), through a buffer
+     - g33x1, bufx2
+   * - ko
+     - NOT done, the request for the next token
+     - invx1
 
 y has a validity vy of its own, which done acknowledges. Without it a y_1
 that is slow to reset stays high into the next DATA, and a word pair that
-differs in bit 3 alone then gives eq_1 and eq_0 together. The tag ``done``
-marks the completion detector.
+differs in bit 3 alone then gives eq_1 and eq_0 together. veq reads the
+buffered eq ports, so done rises only once the ports are valid and falls only
+once they have left. With veq on the rails before the buffers
+(``tests/cases/cmp4_dr_unbuffered_veq.v``) the buffers are an
+unacknowledged fork, and the random Icarus run fails it. The tag ``done``
+marks the completion detector. The first comparator, built from the central
+cells alone with done = C(C3(v0, v1, v2), C3(v3, vy, veq)), is kept as
+``tests/cases/cmp4_dr_first.v`` and still passes both Icarus runs.
 
 7.3 Placement and routing
 -------------------------
@@ -846,18 +897,19 @@ flow is deterministic.
 
    * - Figure
      - Value
-   * - Logic cells
-     - 61 (38 g22x1, 3 g33x1, 11 g12x1, 9 g13x1)
+   * - Cells
+     - 65 (36 g22x2, 2 g22x1, 2 g33x1, 9 g12x1, 9 g13x1, 1 g23x1, 1 g24w2x1,
+       3 bufx2, 1 invx1, 1 tiehl)
    * - Taps and fillers
-     - 30 tap, 157 fill2, 32 fill1
+     - 36 tap, 179 fill2, 32 fill1
    * - Core
-     - 38.64 x 40.80 um, 1576.5 um2, 10 rows
+     - 43.70 x 40.80 um, 1783.0 um2, 10 rows
    * - Utilisation and placement density
-     - 58.8 % (cells and taps), 0.6881
+     - 58.9 % (cells and taps), 0.6895
    * - Wire length
-     - 766 um
+     - 865 um
    * - Run time on 8 cores
-     - 7.8 s OpenROAD, 1.1 s Magic
+     - 8.7 s OpenROAD, 1.1 s Magic
 
 ``signoff run`` judges the routed GDS in its routed check: every cell as
 drawn is used, Magic and KLayout find no DRC violation, and LVS matches
@@ -925,13 +977,13 @@ commit.
      - tt (ns)
      - ss (ns)
    * - cmp4_dr
-     - done
-     - 3.328
-     - 5.472
+     - done, ko
+     - 3.671, 3.738
+     - 6.012, 6.113
    * - cmp4_dr
      - eq_0, eq_1
-     - 2.329, 1.961
-     - 3.949, 2.972
+     - 2.521, 2.127
+     - 4.248, 3.239
    * - block_one
      - z
      - 0.327
@@ -949,11 +1001,11 @@ commit.
      - 12.471
      - 20.550
 
-The comparator drew 241.7 uW at tt and 186.6 uW at ss over its VCD, which
-holds 256 DATA-NULL cycles in 1.294 us, so one cycle takes about 1.22 pJ at
-tt and 0.94 pJ at ss. The VCD annotates 214 pins, and the 43 that it
-leaves are the two supplies and the internal node IQ of each of the 41
-C-elements. A path is reckoned a second way in ``tests/test_sta.py``: each
+The comparator drew 237.2 uW at tt and 182.6 uW at ss over its VCD, which
+holds 256 DATA-NULL cycles in 1.541 us, so one cycle takes about 1.43 pJ at
+tt and 1.10 pJ at ss. The VCD annotates 224 pins, and the 44 that it
+leaves are the two supplies and the internal node IQ of each of the 42
+cells with hysteresis. A path is reckoned a second way in ``tests/test_sta.py``: each
 cell delay on the path to done, read from the Liberty tables at the slew and
 load that OpenSTA reports, lies within 1 % of OpenSTA's, and their sum
 within 0.5 % of the arrival.
@@ -974,21 +1026,28 @@ those of the runs listed.
    * - ``make check-icarus``, exhaustive
      - ``tcl/block/icarus.tcl`` with the cells' Verilog models and their own
        delays: all 256 word pairs as NULL, DATA, NULL; eq equals a == b when
-       done rises, done falls after NULL
+       done rises, done falls after NULL, and ko follows done within the
+       bound and only ever moves to its complement
      - 256 of 256 pairs right
    * - ``make check-icarus``, random
      - every output event of every cell instance draws its own delay of 10
        to 1000 ps, in event order, from a table that the seed fixes; 200
        seeds of 150 DATA-NULL cycles with random words, input orders and
        gaps; eq never on both rails, eq right when done rises, every net of
-       the comparator low when done falls
-     - 0 failures; the comparator without vy
-       (``tests/cases/cmp4_dr_novy.v``) fails 43 of the 200 seeds
+       the comparator low when done falls (but ko and the tie's HI), ko as
+       in the exhaustive run
+     - 0 failures. With veq before the eq buffers
+       (``tests/cases/cmp4_dr_unbuffered_veq.v``) 132 of the 200 seeds
+       fail. The first comparator without vy
+       (``tests/cases/cmp4_dr_novy.v``) failed 43 of 200 seeds, and the
+       first comparator (``tests/cases/cmp4_dr_first.v``) passes
    * - ``make check-loads``
      - ``tcl/block/loads.tcl``: wire capacitance from the SPEF plus the
        Liberty capacitance of every input on the net, and one g22x1 input
        outside each output port, against the driver's load axis
-     - 1.91 to 7.31 fF at tt, 1.86 to 7.22 fF at ss, inside 0.5 to 100 fF
+     - 1.90 to 7.77 fF at tt, 1.86 to 7.64 fF at ss, inside 0.5 to 100 fF
+       (drive 1) and 0.5 to 200 fF (g22x2 and bufx2); the tie's LO has no
+       axis and is not judged
 
 Each cell output passes through a delay stage of the testbench, which
 schedules every change after the next delay of its row as a transport delay,

@@ -240,6 +240,11 @@ proc cells::logic_cells {} {
     of_kind threshold inverter buffer
 }
 
+# Cells with a Liberty view: the logic cells and the tie
+proc cells::liberty_cells {} {
+    of_kind threshold inverter buffer tie
+}
+
 proc cells::hysteresis_cells {} {
     set result {}
     foreach cell [names] {
@@ -691,6 +696,9 @@ proc cells::quiet_edges {cell} {
 # Vector and output pairs of every static state, both outputs of a hold
 # state included
 proc cells::leakage_states {cell} {
+    if {[kind $cell] eq "tie"} {
+        return [list [list "" [evaluate $cell ""]]]
+    }
     if {[kind $cell] ni {threshold inverter buffer}} {
         return {}
     }

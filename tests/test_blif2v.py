@@ -16,7 +16,9 @@ FIXTURE = Path("tests") / "fixtures" / "xor_delay_run.blif"
 LIBRARY = CASES / "blif_library.toml"
 STUBS = CASES / "blif_cdl"
 LIBERTY = Path("lib") / "obthr12__tt_025C_1v80.lib"
-MODELS = [Path("verilog") / f"{cell}.v" for cell in ("g12x1", "g13x1", "g22x1", "g22x2", "g33x1")]
+MODELS = [Path("verilog") / f"{cell}.v"
+          for cell in ("g12x1", "g13x1", "g22x1", "g22x2", "g33x1", "g23x1", "g24w2x1",
+                       "invx1", "bufx2", "tiehl")]
 CONFIG = Path("signoff") / "obthr12.toml"
 
 

@@ -296,7 +296,7 @@ def test_liberty_delay_against_direct_ngspice(tmp_path):
 LIBERTIES = [ROOT / "lib" / "obthr12__tt_025C_1v80.lib", ROOT / "lib" / "obthr12__ss_100C_1v60.lib"]
 FIXTURE = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__or2_1.lib"
 FOOTPRINTS = {"g22x1": "g22", "g22x2": "g22", "g33x1": "g33", "g12x1": "or2", "g13x1": "or3",
-              "g23x1": "g23", "g24w2x1": "g24w2", "invx1": "inv", "bufx2": "buf"}
+              "g23x1": "g23", "g24w2x1": "g24w2", "invx1": "inv", "bufx2": "buf", "tiehl": "tie"}
 
 
 # Exit status and every warning or error line of one tool reading a Liberty
@@ -377,7 +377,7 @@ def test_footprint_of_every_table_cell(tmp_path):
                  "  if {[catch {libfile::footprint $cell} name]} {set name -}\n"
                  "  puts \"$cell $name\"\n}", tmp_path)
     names = dict(line.split() for line in out.splitlines())
-    assert names == {**FOOTPRINTS, "tiehl": "-", "tap": "-", "fill1": "-", "fill2": "-"}
+    assert names == {**FOOTPRINTS, "tap": "-", "fill1": "-", "fill2": "-"}
     assert "a tap cell has no Liberty footprint" in tcl_error("libfile::footprint tap", tmp_path)
 
 
@@ -410,6 +410,7 @@ def characterise(*arguments, env=None):
     (("simulate", "nokit", "RUN", "build/extracted", "g22x1"), "unknown corner 'nokit'"),
     (("simulate", "tt", "RUN", "build/extracted", "g99x1"), "unknown cell 'g99x1'"),
     (("simulate", "tt", "RUN", "build/extracted", "tap", "fill1"), "no logic cell"),
+    (("simulate", "tt", "RUN", "build/extracted", "tiehl", "tap"), "no logic cell"),
     (("measure", "tt", "RUN", "build/extracted", "g22x1"), "unknown stage 'measure'"),
     (("liberty", "tt", "RUN", "build/lef", "OUT.lib"), "expected at least 6 arguments"),
 ])

@@ -320,3 +320,51 @@ puts [tables::expected_names $circuits]""", tmp_path)
 ])
 def test_deck_writer_refuses_missing_and_garbled_netlist(netlist, message, tmp_path):
     assert message in tcl_error(write_deck(tmp_path, netlist), tmp_path)
+
+
+# ==============================================================================
+# Tie cell
+# ==============================================================================
+
+TIE_NETLIST = ".subckt tiehl VGND VNB VPB VPWR HI LO\n.ends\n"
+
+
+def test_deck_writer_gives_the_tie_a_node_for_each_output(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "tiehl.spice").write_text(TIE_NETLIST)
+    out = tcl_ok("set corner [setup::corner tt]\n"
+                 f"lassign [deck::write $corner tiehl {{{extracted}}} MODELS $setup::options] files circuits\n"
+                 "puts -nonewline [dict get $files leakage.cir]\n"
+                 "puts \"== main\"\nputs -nonewline [dict get $files char.sp]", tmp_path)
+    leakage, main = out.split("== main\n")
+    assert ("x1 0 0 vdd1 vdd1 o1_HI o1_LO tiehl\n"
+            "cl1_HI o1_HI 0 0.0005\n"
+            ".nodeset v(o1_HI)=1.8\n"
+            "cl1_LO o1_LO 0 0.0005\n"
+            ".nodeset v(o1_LO)=0.0\n") in leakage
+    # no quiet edge, so no quiet transient
+    assert "source quiet.cir" not in main
+    assert "let l1 = -i(vdd1)" in main
+
+
+TIE_DATA = ("set corner [setup::corner tt]\n"
+            "set data [dict create tiehl [dict create leakage {{ 1 0} 2e-12}]]\n"
+            "set areas {tiehl 5.6304}\n")
+
+
+def test_liberty_writer_gives_the_tie_constant_pins(tmp_path):
+    out = tcl_ok(TIE_DATA + "puts -nonewline [libfile::library $corner tiehl $data $areas]", tmp_path)
+    cell = out[out.index('cell ("tiehl")'):]
+    assert 'cell_footprint : "tie";' in cell
+    # 2 pA at 1.8 V
+    assert "cell_leakage_power : 0.0036;" in cell
+    assert re.search(r'pin \("HI"\) \{\s*direction : "output";\s*function : "1";', cell)
+    assert re.search(r'pin \("LO"\) \{\s*direction : "output";\s*function : "0";', cell)
+    assert "timing ()" not in cell and "internal_power" not in cell
+
+
+def test_liberty_writer_refuses_a_tie_of_two_states(tmp_path):
+    edit = "dict set data tiehl leakage {{ 1 0} 2e-12 {x 0 1} 3e-12}\n"
+    stderr = tcl_error(TIE_DATA + edit + "libfile::library $corner tiehl $data $areas", tmp_path)
+    assert "a tie needs exactly one static state, found 2" in stderr

@@ -36,7 +36,7 @@ def test_form_read(case, cells):
 def test_project_configurations_read():
     expected = {
         "obthr12.toml": ["g22x1", "g33x1", "g12x1", "g13x1", "g22x2", "g23x1", "g24w2x1",
-                         "tap", "fill1", "fill2"],
+                         "invx1", "bufx2", "tiehl", "tap", "fill1", "fill2"],
         "keeper.toml":  ["g22x1", "g33x1", "g22x2", "g23x1", "g24w2x1", "tap"],
     }
     for name, cells in expected.items():

@@ -17,8 +17,15 @@ FAULTS = ROOT / "tests" / "faults"
 COMPARATOR = ROOT / "block" / "cmp4_dr.v"
 XOR = ROOT / "block" / "xor_dr.v"
 NOVY = CASES / "cmp4_dr_novy.v"
-MODELS = {cell: ROOT / "verilog" / f"{cell}.v" for cell in ("g12x1", "g13x1", "g22x1", "g22x2", "g33x1")}
-INSTANCES = 61
+UNBUFFERED = CASES / "cmp4_dr_unbuffered_veq.v"
+FIRST = CASES / "cmp4_dr_first.v"
+MODELS = {cell: ROOT / "verilog" / f"{cell}.v"
+          for cell in ("g12x1", "g13x1", "g22x1", "g22x2", "g33x1", "g23x1", "g24w2x1",
+                       "invx1", "bufx2", "tiehl")}
+# Cell instances of the comparator, and the delay rows of those that have
+# an output delay (all but the tie)
+CELLS = 65
+INSTANCES = 64
 
 FAILURE = re.compile(r"^icarus\.tcl: (?:exhaustive|random): (?:seed (\d+) )?"
                      r"cycle (\d+) a=([01]{4}) b=([01]{4}): (.+)$")
@@ -120,9 +127,13 @@ def test_every_net_is_checked(random_run):
     base, result = random_run
     bench = (base / "out" / "bench.v").read_text()
     checked = re.findall(r"if \(dut\.(\S+) !== 1'b0\)", bench)
-    assert len(checked) == len(set(checked)) == 61
-    for net in ("eq_0", "eq_1", "done", "y_1", "vy", "done_x3yq", "u_x0.and1_0", "u_x3.z_c3"):
+    assert len(checked) == len(set(checked)) == 63
+    for net in ("eq_0", "eq_1", "eqr_1", "done", "y_1", "vy", "done_c", "u_x0.and1_0",
+                "u_x3.z_c3"):
         assert net in checked
+    # ko is high whenever done is low, and the bench awaits it apart; the
+    # tie's nets are constant
+    assert "ko" not in checked and "hi" not in checked and "lo" not in checked
 
 
 # ------------------------------------------------------------------------------
@@ -149,6 +160,61 @@ def test_random_fails_without_vy(tmp_path):
         assert match[5] == "high when done fell: y_1=1"
         assert a ^ b == 0b1000
     assert result.stderr == ""
+
+
+# ------------------------------------------------------------------------------
+# Full comparator with veq before the buffers, and the first comparator
+# ------------------------------------------------------------------------------
+
+# With veq on the rails before the eq buffers, done can rise before an eq
+# port is valid or fall while one is still high. When this was written 132
+# of 200 seeds failed (make check-icarus seeds); the event simulation of
+# design review R19 failed 183 of 300.
+def test_random_fails_with_unbuffered_veq(tmp_path):
+    result = icarus("random", tmp_path / "out", design(UNBUFFERED))
+    assert result.returncode == 1
+    summary = re.fullmatch(r"icarus\.tcl: random: 50 seeds x 150 cycles, (\d+) failures, "
+                           r"(\d+) of 50 seeds failed",
+                           result.stdout.splitlines()[-1])
+    assert summary, result.stdout
+    found = failures(result.stdout)
+    assert len(found) == int(summary[1]) >= 1
+    for match in found:
+        assert (match[5].startswith("high when done fell: eq_")
+                or re.fullmatch(r"eq_1=\S eq_0=\S when done rose, expected .*", match[5])), match[5]
+
+
+@pytest.mark.parametrize("run", ["exhaustive", "random"])
+def test_first_comparator_still_passes(tmp_path, run):
+    result = icarus(run, tmp_path / "out", design(FIRST))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] in (
+        "icarus.tcl: exhaustive: 256 of 256 pairs right",
+        "icarus.tcl: random: 50 seeds x 150 cycles, 0 failures")
+
+
+# ko driven by a buffer follows done instead of its complement, and ko tied
+# to the tie's LO never rises.
+def test_ko_equal_to_done_fails(tmp_path):
+    netlist = edited(COMPARATOR, tmp_path / "cmp4_dr.v", "invx1   u_done_ko     (.a(done), .O(ko));",
+                     "bufx2   u_done_ko     (.a(done), .O(ko));")
+    result = icarus("exhaustive", tmp_path / "out", design(netlist))
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert lines[0] == "icarus.tcl: exhaustive: start: ko went to 0 while done was 0"
+    assert "icarus.tcl: exhaustive: cycle 1 a=0000 b=0000: ko went to 1 while done was 1" in lines
+    assert lines[-1] == "icarus.tcl: exhaustive: 0 of 256 pairs right"
+
+
+def test_ko_stuck_low_fails(tmp_path):
+    netlist = edited(COMPARATOR, tmp_path / "cmp4_dr.v", "invx1   u_done_ko     (.a(done), .O(ko));",
+                     "g12x1   u_done_ko     (.a(lo), .b(lo), .O(ko));")
+    result = icarus("exhaustive", tmp_path / "out", design(netlist))
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert any(re.fullmatch(r"icarus\.tcl: exhaustive: start: ko stayed 0, not 1, for \d+ ps "
+                            r"after done moved", line) for line in lines), lines[:3]
+    assert lines[-1] == "icarus.tcl: exhaustive: 0 of 256 pairs right"
 
 
 # ------------------------------------------------------------------------------
@@ -221,7 +287,9 @@ def test_table_has_a_row_for_every_cell_output(random_run):
     seed = read_table(out / "seed_001.dly")
     assert list(probe) == list(seed)
     assert len(seed) == INSTANCES
-    assert "u_x0.u_z_z_0.O" in seed and list(seed)[-1] == "u_done_done.O"
+    assert "u_x0.u_z_z_0.O" in seed and list(seed)[-1] == "u_done_ko.O"
+    # the tie's outputs are constant and take no delay
+    assert not any(label.startswith("u_done_lo.") for label in seed)
     stride = len(seed["u_x0.u_and1_and1_0.O"][1])
     assert stride == 3 * 150 + 1
     assert [address for address, entries in seed.values()] == \
@@ -288,8 +356,8 @@ def test_short_row_stops_the_bench(random_run, tmp_path):
     base, result = random_run
     out = base / "out"
     rows = read_table(out / "probe.dly")
-    address, entries = rows["u_done_done.O"]
-    rows["u_done_done.O"] = (address, entries[:3])
+    address, entries = rows["u_done_ko.O"]
+    rows["u_done_ko.O"] = (address, entries[:3])
     table = tmp_path / "short.dly"
     write_table(table, rows)
     run = vvp(out, f"+stimulus={out / 'probe.stim'}", f"+delays={table}", "+bound=100000")
@@ -335,19 +403,20 @@ endmodule
 # Bound on done
 # ------------------------------------------------------------------------------
 
+# The tie has no specify block.
 def largest_delay(path):
-    return max(float(value) for pair in re.findall(r"=> O\) = \(([^)]*)\)", path.read_text())
-               for value in pair.split(","))
+    return max((float(value) for pair in re.findall(r"=> O\) = \(([^)]*)\)", path.read_text())
+                for value in pair.split(",")), default=0.0)
 
 
 # done waits for eq_1 in place of veq, so it never rises for a != b. The
-# bound is the largest specify delay once for every cell: of g33x1, a late
-# instance, as built, and of a slowed g12x1, the first instance, below. The
-# slowed g12x1 also drives veq, which done no longer waits for, so veq is
-# still unknown when done first falls.
-@pytest.mark.parametrize("slow", [False, True], ids=["g33x1_largest", "g12x1_largest"])
+# bound is the largest specify delay once for every cell: of g24w2x1, as
+# built, and of a slowed g12x1, the first instance, below. The slowed g12x1
+# also drives veq, which done no longer waits for, so veq is still unknown
+# when done first falls.
+@pytest.mark.parametrize("slow", [False, True], ids=["as_built", "g12x1_slowed"])
 def test_done_never_rising_stops_the_run(tmp_path, slow):
-    netlist = edited(COMPARATOR, tmp_path / "cmp4_dr.v", ".c(veq)", ".c(eq_1)")
+    netlist = edited(COMPARATOR, tmp_path / "cmp4_dr.v", ".b(veq)", ".b(eq_1)")
     models = {}
     if slow:
         text = MODELS["g12x1"].read_text()
@@ -356,7 +425,7 @@ def test_done_never_rising_stops_the_run(tmp_path, slow):
                                  f"(a => O) = ({path.group(1)}, 0.9000000)")
     largest = max(largest_delay(path) for path in dict(MODELS, **models).values())
     assert (largest == 0.9) == slow
-    bound = math.ceil(INSTANCES * largest * 1000)
+    bound = math.ceil(CELLS * largest * 1000)
 
     result = icarus("exhaustive", tmp_path / "out", design(netlist, **models))
     assert result.returncode == 1
@@ -404,8 +473,8 @@ def test_garbled_model_fails_to_compile(tmp_path):
     (XOR, "endmodule", "", "xor_dr.v: module xor_dr has no endmodule"),
     (XOR, "    wire   z_c3;\n", "    wire   z_c3;\n    assign z_c3 = 1'b0;\n",
      "xor_dr.v:25: not a structural statement: assign z_c3 = 1'b0"),
-    (COMPARATOR, "output eq_0, eq_1, done;", "output eq_0, eq_1;\n    wire   done;",
-     "cmp4_dr.v:28: port done of cmp4_dr is declared as a wire"),
+    (COMPARATOR, "output eq_0, eq_1, done, ko;", "output eq_0, eq_1, ko;\n    wire   done;",
+     "cmp4_dr.v:32: port done of cmp4_dr is declared as a wire"),
 ], ids=["undeclared_net", "lost_semicolon", "no_endmodule", "assign", "port_as_wire"])
 def test_garbled_netlist_fails(tmp_path, source, old, new, message):
     netlist = edited(source, tmp_path / source.name, old, new)

@@ -80,7 +80,7 @@ def test_extremes_in_both_orders(case):
     assert summary(result.stdout, "largest") == \
         "largest   3.250 fF  net n1, driver u_or (g12x1 pin O), axis 1.000 to 50.000 fF"
     assert summary(result.stdout, "nets") == \
-        "nets      6, 4 with a cell driver, 2 driven by input ports"
+        "nets      6, 4 with a cell driver, 2 driven by input ports or constants"
     assert summary(result.stdout, "verdict").startswith("verdict   pass,")
 
 
@@ -274,3 +274,28 @@ def test_routed_comparator():
         f"smallest  {judged[smallest]:.3f} fF  net {smallest},")
     assert summary(result.stdout, "largest").startswith(
         f"largest   {judged[largest]:.3f} fF  net {largest},")
+
+
+# The drive-2 cells take the load axis of drive 2, up to 200 fF: bufx2 on
+# 200.000 fF is inside it, g22x2 on 200.001 fF just past it.
+def test_drive_two_axis():
+    result = loads(CASES / "loads_x2_axis.spef", LIBERTY, verbose=True)
+    assert result.returncode == 1, result.stdout + result.stderr
+    nets = {match[0]: match for match in VERBOSE_LINE.findall(result.stdout)}
+    assert float(nets["n0"][1]) == pytest.approx(200.000, abs=0.0005)
+    assert nets["n0"][5] == "inside"
+    assert float(nets["n1"][1]) == pytest.approx(200.001, abs=0.0005)
+    assert nets["n1"][5] == "OUTSIDE"
+    axes = [line for line in result.stdout.splitlines() if line.startswith("axis ")]
+    assert axes == ["axis      0.500 to 200.000 fF  bufx2:O g22x2:O"]
+
+
+# The tie's LO has no timing, so its net is reported and not judged.
+def test_constant_driver_not_judged():
+    result = loads(CASES / "loads_x2_axis.spef", LIBERTY, verbose=True)
+    nets = {match[0]: match for match in VERBOSE_LINE.findall(result.stdout)}
+    assert nets["lo"][5] == "not judged"
+    assert nets["lo"][6] == "u_tie (tiehl pin LO)"
+    assert "nets      5, 2 with a cell driver, 3 driven by input ports or constants" in result.stdout
+    assert re.search(r"^unjudged  \S+ fF  net lo, driver u_tie \(tiehl pin LO\), no load axis$",
+                     result.stdout, re.MULTILINE)

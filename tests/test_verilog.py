@@ -828,8 +828,8 @@ def test_comparator_links_against_committed_blackboxes(reader, power):
 def test_unknown_cell_fails_hierarchy_check(tmp_path):
     netlist = tmp_path / "cmp4_dr.v"
     text = (ROOT / COMPARATOR[0]).read_text()
-    assert "g22x1 u_eq_eq_1" in text
-    netlist.write_text(text.replace("g22x1 u_eq_eq_1", "g22x9 u_eq_eq_1"))
+    assert "g22x1 u_eq_eqr_1" in text
+    netlist.write_text(text.replace("g22x1 u_eq_eqr_1", "g22x9 u_eq_eqr_1"))
     sources = [[Path("verilog") / BLACKBOX[False]], [netlist, COMPARATOR[1]]]
 
     read, _ = yosys("read_verilog", sources, check=False)
@@ -842,7 +842,7 @@ def test_unknown_cell_fails_hierarchy_check(tmp_path):
 # slang refuses the unknown module while it elaborates, before hierarchy.
 def test_unknown_cell_fails_slang(tmp_path):
     netlist = tmp_path / "cmp4_dr.v"
-    netlist.write_text((ROOT / COMPARATOR[0]).read_text().replace("g22x1 u_eq_eq_1", "g22x9 u_eq_eq_1"))
+    netlist.write_text((ROOT / COMPARATOR[0]).read_text().replace("g22x1 u_eq_eqr_1", "g22x9 u_eq_eqr_1"))
     result, _ = yosys("read_slang", [[Path("verilog") / BLACKBOX[False]], [netlist, COMPARATOR[1]]])
     assert result.returncode != 0
     assert "unknown module 'g22x9'" in result.stdout + result.stderr

@@ -50,8 +50,8 @@ module g12x1 (
     g12x1_table function_table (O, a, b);
 
     specify
-        (a => O) = (0.1566527, 0.3068526);
-        (b => O) = (0.1628985, 0.3278822);
+        (a => O) = (0.1566489, 0.3068439);
+        (b => O) = (0.1628929, 0.3278713);
     endspecify
 endmodule
 `endcelldefine

@@ -56,8 +56,8 @@ module g22x1 (
     g22x1_table function_table (O, a, b);
 
     specify
-        (a => O) = (0.2331909, 0.3714913);
-        (b => O) = (0.2222827, 0.3735150);
+        (a => O) = (0.2331866, 0.3714999);
+        (b => O) = (0.2222773, 0.3735290);
     endspecify
 endmodule
 `endcelldefine

@@ -56,8 +56,8 @@ module g22x2 (
     g22x2_table function_table (O, a, b);
 
     specify
-        (a => O) = (0.2248115, 0.4028062);
-        (b => O) = (0.2135977, 0.4038152);
+        (a => O) = (0.2248073, 0.4028292);
+        (b => O) = (0.2135912, 0.4038403);
     endspecify
 endmodule
 `endcelldefine

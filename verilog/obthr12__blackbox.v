@@ -72,6 +72,27 @@ module g24w2x1 (
 endmodule
 
 (* blackbox *)
+module invx1 (
+    input  wire a,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
+module bufx2 (
+    input  wire a,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
+module tiehl (
+    output wire HI,
+    output wire LO
+);
+endmodule
+
+(* blackbox *)
 module tap ();
 endmodule
 

@@ -102,6 +102,39 @@ module g24w2x1 (
 endmodule
 
 (* blackbox *)
+module invx1 (
+    input  wire a,
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
+module bufx2 (
+    input  wire a,
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
+    output wire O
+);
+endmodule
+
+(* blackbox *)
+module tiehl (
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
+    output wire HI,
+    output wire LO
+);
+endmodule
+
+(* blackbox *)
 module tap (
     input  wire VGND,
     input  wire VPWR

@@ -21,6 +21,10 @@ namespace eval icarus {
     variable probe_fall   37
 
     variable run ""
+
+    # Set when the comparator has the request output ko, the complement of
+    # done, which the bench then awaits after each edge of done.
+    variable request 0
 }
 
 proc icarus::fail {message} {
@@ -245,7 +249,14 @@ proc icarus::parse_models {path text cells} {
         if {[dict exists $cells $name]} {
             fail "$path: cell $name has a second model"
         }
-        dict set cells $name [dict create paths $paths outputs $outputs largest $largest]
+        set inputs {}
+        foreach {all pin} [regexp -all -inline {\minput\s+([A-Za-z_]\w*)\s*;} $body] {
+            if {$pin ni {VPWR VGND VPB VNB}} {
+                lappend inputs $pin
+            }
+        }
+        dict set cells $name [dict create paths $paths outputs $outputs largest $largest \
+                                  inputs $inputs]
         incr found
     }
     if {$found == 0} {
@@ -291,15 +302,21 @@ proc icarus::flatten {modules cells} {
     set body [dict get $modules $top]
     set nets [concat [dict get $body wires] [dict get $body outputs]]
     set instances {}
-    walk $modules $cells $top "" instances nets {}
+    set constants {}
+    walk $modules $cells $top "" instances constants {}
     if {[llength $instances] == 0} {
         fail "$top holds no cell"
     }
+
+    # The tie's HI is high for good, so the nets of cells without inputs are
+    # left out of the nets that must be low when done falls.
+    set nets [lmap net $nets {expr {$net in $constants ? [continue] : $net}}]
     return [list $instances $nets]
 }
 
-proc icarus::walk {modules cells module prefix instances_name nets_name above} {
-    upvar 1 $instances_name instances $nets_name nets
+proc icarus::walk {modules cells module prefix instances_name constants_name above} {
+    upvar 1 $instances_name instances $constants_name constants
+    upvar 1 nets nets
     if {$module in $above} {
         fail "module $module contains itself"
     }
@@ -308,11 +325,16 @@ proc icarus::walk {modules cells module prefix instances_name nets_name above} {
         set path $prefix$name
         if {[dict exists $cells $type]} {
             lappend instances [list $path $type]
+            if {[llength [dict get $cells $type inputs]] == 0} {
+                foreach net [dict values $connections] {
+                    lappend constants $prefix$net
+                }
+            }
         } elseif {[dict exists $modules $type]} {
             foreach wire [dict get $modules $type wires] {
                 lappend nets $path.$wire
             }
-            walk $modules $cells $type $path. instances nets [concat $above $module]
+            walk $modules $cells $type $path. instances constants [concat $above $module]
         } else {
             fail "no model of $type, instance $path"
         }
@@ -432,13 +454,15 @@ proc icarus::connection_text {connections} {
 
 proc icarus::check_ports {modules} {
     variable top
+    variable request
     set body [dict get $modules $top]
     set inputs [lsort [dict get $body inputs]]
     set outputs [lsort [dict get $body outputs]]
-    if {$inputs ne [lsort [rails]] || $outputs ne {done eq_0 eq_1}} {
+    if {$inputs ne [lsort [rails]] || $outputs ni {{done eq_0 eq_1} {done eq_0 eq_1 ko}}} {
         fail "$top has inputs [join $inputs {, }] and outputs [join $outputs {, }],\
-              not a0_0 to b3_1 and eq_0, eq_1, done"
+              not a0_0 to b3_1 and eq_0, eq_1, done with or without ko"
     }
+    set request [expr {"ko" in $outputs}]
 }
 
 # ------------------------------------------------------------------------------
@@ -450,6 +474,7 @@ proc icarus::check_ports {modules} {
 proc icarus::bench_text {nets sources rows} {
     variable top
     variable bench
+    variable request
     set rule [string repeat = 78]
     set lines [list \
         "// $rule" \
@@ -465,7 +490,7 @@ proc icarus::bench_text {nets sources rows} {
         "" \
         "module $bench;" \
         "    reg  \[15:0\] rails;" \
-        "    wire        eq_0, eq_1, done;" \
+        "    wire        eq_0, eq_1, done[expr {$request ? ", ko" : ""}];" \
         "" \
         "    $top dut ("
     set index 0
@@ -473,7 +498,7 @@ proc icarus::bench_text {nets sources rows} {
         lappend lines "        .$rail\(rails\[$index\]\),"
         incr index
     }
-    lappend lines "        .eq_0(eq_0), .eq_1(eq_1), .done(done)" "    );"
+    lappend lines "        .eq_0(eq_0), .eq_1(eq_1), .done(done)[expr {$request ? ", .ko(ko)" : ""}]" "    );"
     if {[llength $rows]} {
         lappend lines "" "    reg     \[11:0\] delays \[0:[expr {[llength $rows] * [stride] - 1}]\];"
     }
@@ -514,8 +539,34 @@ proc icarus::bench_text {nets sources rows} {
     endtask
 }] \n] ""
 
+    # ko must follow done within the bound, and may only ever move to the
+    # complement of done. A miss is reported and the run goes on.
+    if {$request} {
+        lappend lines {*}[split [string trimright {
+    always @(ko)
+        if (ko !== ~done)
+            $display("koedge %0d %b %b %0d", cycle, ko, done, phase);
+
+    task await_ko;
+        input value;
+        begin
+            fork : follow
+                begin wait (ko === value); disable follow; end
+                begin #(bound + 1); disable follow; end
+            join
+            if (ko !== value)
+                $display("ko %0d %b %0d", cycle, ko, phase);
+        end
+    endtask
+}] \n] ""
+    }
+
+    # ko is high whenever done is low, and await_ko judges it.
     lappend lines "    task report_high;" "        begin"
     foreach net $nets {
+        if {$request && $net eq "ko"} {
+            continue
+        }
         lappend lines "            if (dut.$net !== 1'b0) \$write(\" $net=%b\", dut.$net);"
     }
     lappend lines "        end" "    endtask"
@@ -555,6 +606,7 @@ proc icarus::bench_text {nets sources rows} {
         $write("null 0 %0d", $time - last);
         report_high;
         $write("\n");
+        @KO1@
         #1;
 
         for (cycle = 1; cycle <= cycles; cycle = cycle + 1) begin
@@ -566,6 +618,7 @@ proc icarus::bench_text {nets sources rows} {
                     last = $time;
                     await_done(1);
                     $display("data %0d %0d %b %b", cycle, $time - last, eq_1, eq_0);
+                    @KO0@
                     #1;
                     phase = 2;
                 end
@@ -578,6 +631,7 @@ proc icarus::bench_text {nets sources rows} {
             $write("null %0d %0d", cycle, $time - last);
             report_high;
             $write("\n");
+            @KO1@
             #1;
         end
         $display("end %0d", cycles);
@@ -588,7 +642,15 @@ endmodule
     if {[llength $rows]} {
         lappend lines {*}[stage_text]
     }
-    return [join $lines \n]\n
+
+    # Lines of the ko check drop out where the comparator has no ko.
+    set text [join $lines \n]\n
+    if {$request} {
+        set text [string map {@KO0@ "await_ko(0);" @KO1@ "await_ko(1);"} $text]
+    } else {
+        regsub -all {\n *@KO[01]@} $text "" text
+    }
+    return $text
 }
 
 # Every change of a cell's own output goes out after the next delay of its
@@ -794,6 +856,11 @@ proc icarus::judge {log_path output cycles bound delayed {vcd ""}} {
                 lappend failures $cycle "eq_1=$eq_1 eq_0=$eq_0 when done rose,\
                     expected eq_1=$want_1 eq_0=$want_0"
             }
+        } elseif {[regexp {^koedge (\d+) ([01xz]) ([01xz]) ([0-3])$} $line -> cycle value done phase]} {
+            lappend failures $cycle "ko went to $value while done was $done"
+        } elseif {[regexp {^ko (\d+) ([01xz]) ([0-3])$} $line -> cycle value phase]} {
+            set want [expr {$phase == 1 ? 0 : 1}]
+            lappend failures $cycle "ko stayed $value, not $want, for $bound ps after done moved"
         } elseif {[regexp {^both (\d+) (\d+)$} $line -> cycle time]} {
             lappend failures $cycle "eq_1 and eq_0 both high at $time ps"
         } elseif {[regexp {^done (\d+) ([01xz]) ([0-3])$} $line -> cycle value phase]} {
@@ -1032,7 +1099,9 @@ proc icarus::main {argv} {
     check_ports $modules
     foreach instance $instances {
         lassign $instance path cell
-        if {$run eq "random" && [llength [dict get $cells $cell paths]] == 0} {
+        # A tie has no input, so its constant outputs take no delay.
+        if {$run eq "random" && [llength [dict get $cells $cell paths]] == 0
+                && [llength [dict get $cells $cell inputs]] > 0} {
             fail "cell $cell of $path has no specify path to take a delay"
         }
     }

@@ -360,6 +360,13 @@ proc loads::pin_direction {library cell pin line} {
 
 # The load range over which every delay and transition table of the output
 # pin is defined, in fF, as {low high}
+proc loads::constant {library cell pin} {
+    set output [liberty::pin $library $cell $pin]
+    expr {[llength [liberty::children $output timing]] == 0
+          && [liberty::has_attribute $output function]
+          && [liberty::attribute $output function] in {0 1}}
+}
+
 proc loads::axis {library femtofarads cell pin line} {
     variable load_axis
     variable table_types
@@ -469,8 +476,9 @@ proc loads::net_loads {spef library} {
         }
         lassign [lindex $drivers 0] driver cell pin
 
+        # A constant output, such as the tie's, has no timing and no axis.
         set axis {}
-        if {$cell ne ""} {
+        if {$cell ne "" && ![constant $library $cell $pin]} {
             if {![dict exists $axes $cell/$pin]} {
                 dict set axes $cell/$pin [axis $library $liberty_femtofarads $cell $pin $line]
             }
@@ -519,7 +527,7 @@ proc loads::report {nets verbose spef_path liberty_path} {
     set judged {}
     set unjudged {}
     foreach net $nets {
-        if {[dict get $net cell] eq ""} {
+        if {[dict get $net axis] eq ""} {
             lappend unjudged $net
         } else {
             lappend judged $net
@@ -532,9 +540,8 @@ proc loads::report {nets verbose spef_path liberty_path} {
     # nets
     set outside {}
     foreach net $nets {
-        set cell_driven [expr {[dict get $net cell] ne ""}]
         set verdict "not judged"
-        if {$cell_driven} {
+        if {[dict get $net axis] ne ""} {
             set verdict [expr {[inside [dict get $net load] [dict get $net axis]] ? "inside" : "OUTSIDE"}]
             if {$verdict eq "OUTSIDE"} {
                 lappend outside $net
@@ -565,7 +572,7 @@ proc loads::report {nets verbose spef_path liberty_path} {
 
     puts "spef      $spef_path"
     puts "liberty   $liberty_path"
-    puts [format "nets      %d, %d with a cell driver, %d driven by input ports" \
+    puts [format "nets      %d, %d with a cell driver, %d driven by input ports or constants" \
               [llength $nets] [llength $judged] [llength $unjudged]]
     dict for {axis pins} $axes {
         puts "axis      [axis_text $axis]  [join [lsort -unique $pins]]"

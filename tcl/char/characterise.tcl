@@ -60,13 +60,14 @@ foreach cell $cells {
         usage $message
     }
 }
+# The tie joins the Liberty, but a run needs a logic cell for its arcs.
 set logic {}
 foreach cell $cells {
-    if {$cell in [cells::logic_cells]} {
+    if {$cell in [cells::liberty_cells]} {
         lappend logic $cell
     }
 }
-if {[llength $logic] == 0} {
+if {[llength [lmap cell $logic {expr {$cell in [cells::logic_cells] ? $cell : [continue]}}]] == 0} {
     usage "no logic cell among: $cells"
 }
 set rundir [file normalize $rundir]

@@ -54,6 +54,12 @@ proc deck::circuits {cells} {
     return $result
 }
 
+# The tie has no load axis of its own, and its static state is simulated
+# with the first load of drive 1 on each output.
+proc deck::drive {cell} {
+    expr {[cells::kind $cell] eq "tie" ? 1 : [cells::drive $cell]}
+}
+
 # A hold state is reached from the rail that its output keeps, so the output
 # is set or reset first and the inputs then move to the state.
 proc deck::start_vector {cell vector before} {
@@ -112,6 +118,13 @@ proc deck::circuit_lines {circuit ports vdd load} {
         }
     }
 
+    # A cell of one output drives o$id, and the tie drives one node a pin.
+    set outputs [cells::outputs $cell]
+    set output_nodes {}
+    foreach pin $outputs {
+        dict set output_nodes $pin [expr {[llength $outputs] == 1 ? "o$id" : "o${id}_$pin"}]
+    }
+
     set connections {}
     foreach port $ports {
         switch -- $port {
@@ -120,8 +133,8 @@ proc deck::circuit_lines {circuit ports vdd load} {
             default {
                 if {[dict exists $nodes $port]} {
                     lappend connections [dict get $nodes $port]
-                } elseif {$port in [cells::outputs $cell]} {
-                    lappend connections o$id
+                } elseif {[dict exists $output_nodes $port]} {
+                    lappend connections [dict get $output_nodes $port]
                 } else {
                     error "$cell: port $port of the extracted netlist is no pin of the cell table"
                 }
@@ -129,9 +142,12 @@ proc deck::circuit_lines {circuit ports vdd load} {
         }
     }
     lappend lines "x$id [join $connections] $cell"
-    lappend lines "cl$id o$id 0 $load"
-    if {$role eq "leakage"} {
-        lappend lines ".nodeset v(o$id)=[expr {[dict get $circuit before] * $vdd}]"
+    foreach pin $outputs level [dict get $circuit before] {
+        set node [dict get $output_nodes $pin]
+        lappend lines "c[string replace $node 0 0 l] $node 0 $load"
+        if {$role eq "leakage"} {
+            lappend lines ".nodeset v($node)=[expr {$level * $vdd}]"
+        }
     }
     return $lines
 }
@@ -208,7 +224,7 @@ proc deck::write {corner cells extracted models options} {
     foreach circuit $circuits {
         set cell [dict get $circuit cell]
         set ports [ports [file join $extracted $cell.spice] $cell]
-        set load [lindex [setup::loads [cells::drive $cell]] 0]
+        set load [lindex [setup::loads [drive $cell]] 0]
         dict lappend texts [dict get $circuit role] "" {*}[circuit_lines $circuit $ports $vdd $load]
     }
 
@@ -222,10 +238,16 @@ proc deck::write {corner cells extracted models options} {
         }
     }
 
-    # quiet edges at the first load
-    lappend main "" "source quiet.cir"
-    for {set i 0} {$i < [llength $slews]} {incr i} {
-        lappend main "" {*}[grid_point $corner $circuits quiet $i 0 $capacitance_tag]
+    # quiet edges at the first load, where a cell has any
+    set roles {}
+    foreach circuit $circuits {
+        lappend roles [dict get $circuit role]
+    }
+    if {"quiet" in $roles} {
+        lappend main "" "source quiet.cir"
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            lappend main "" {*}[grid_point $corner $circuits quiet $i 0 $capacitance_tag]
+        }
     }
 
     # static states

@@ -37,6 +37,7 @@ proc libfile::footprint {cell} {
     switch -- [cells::kind $cell] {
         inverter  { return inv }
         buffer    { return buf }
+        tie       { return tie }
         threshold {}
         default {
             error "$cell: a [cells::kind $cell] cell has no Liberty footprint"
@@ -133,7 +134,35 @@ proc libfile::pg_pins {} {
     return $lines
 }
 
+# Constant outputs, one static state and no timing
+proc libfile::tie_cell {corner cell data area} {
+    set vdd [dict get $corner vdd]
+    set states [dict get $data leakage]
+    if {[llength $states] != 2} {
+        error "$cell: a tie needs exactly one static state, found [expr {[llength $states] / 2}]"
+    }
+    set power [expr {[lindex $states 1] * $vdd * 1e9}]
+    set lines [list "    cell (\"$cell\") \{" \
+        "        area : $area;" \
+        "        cell_footprint : \"[footprint $cell]\";" \
+        "        cell_leakage_power : [number $power];"]
+    lappend lines {*}[pg_pins]
+    foreach pin [cells::outputs $cell] value [cells::evaluate $cell ""] {
+        lappend lines "        pin (\"$pin\") \{" \
+            "            direction : \"output\";" \
+            "            function : \"$value\";" \
+            "            related_ground_pin : \"VGND\";" \
+            "            related_power_pin : \"VPWR\";" \
+            "        \}"
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
 proc libfile::cell {corner cell data area} {
+    if {[cells::kind $cell] eq "tie"} {
+        return [tie_cell $corner $cell $data $area]
+    }
     set vdd [dict get $corner vdd]
     set slews [dict get $data slews]
     set loads [dict get $data loads]

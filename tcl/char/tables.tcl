@@ -104,7 +104,7 @@ proc tables::build {corner cells circuits values} {
     set data {}
     foreach cell $cells {
         dict set data $cell slews [setup::slews]
-        dict set data $cell loads [setup::loads [cells::drive $cell]]
+        dict set data $cell loads [setup::loads [deck::drive $cell]]
         dict set data $cell arcs {}
         dict set data $cell quiet {}
         dict set data $cell capacitance {}

@@ -6,7 +6,7 @@ Every view is rebuilt from two hand-made sources per cell, the Magic layout in `
 
 ## 1. Status
 
-The template, the central four cells, the double-drive C-element g22x2 and the gates g23x1 and g24w2x1 are drawn, with the tap and the fillers, and the seven logic cells are characterised at tt and ss. The table below lists each cell as it stands, with the areas that `signoff run` reports (figure `CELL.area_um2`).
+Every cell of the specification is drawn: the central four, the double-drive C-element g22x2, the gates g23x1 and g24w2x1, the inverter, the buffer and the tie, with the tap and the fillers. The nine logic cells and the tie are characterised at tt and ss. The table below lists each cell as it stands, with the areas that `signoff run` reports (figure `CELL.area_um2`).
 
 | Cell | Function | Sites | Area (um2) | Devices |
 |---|---|---|---|---|
@@ -17,10 +17,13 @@ The template, the central four cells, the double-drive C-element g22x2 and the g
 | g22x2 | 2-input C-element, double drive | 10 | 18.768 | 12 |
 | g23x1 | 2-of-3 gate with hysteresis | 12 | 22.522 | 14 |
 | g24w2x1 | 2-of-4 gate with hysteresis, input a weighted 2 | 13 | 24.398 | 16 |
+| invx1 | inverter | 3 | 5.630 | 2 |
+| bufx2 | buffer, double drive | 4 | 7.507 | 6 |
+| tiehl | tie, HI and LO | 3 | 5.630 | 4 |
 | tap | n-well to VPWR, p-well to VGND | 1 | 1.877 | 0 |
 | fill1, fill2 | rails and wells | 1, 2 | 1.877, 3.754 | 0 |
 
-The four cells route in a real block. The first 4-bit dual-rail equality comparator, built from four copies of the relaxed XOR that ATN_OPT prints in its delay run, is placed and routed by OpenROAD on the library's rows (61 logic cells, 58.8 % of the core filled by cells and taps) and passes the routed check of `signoff run`. The XOR block is also routed on its own and judged by `signoff/xor_dr.toml`. Its extracted layout, driven through DATA, NULL and DATA for all four dual-rail codes with both orders of arrival and of departure, gives at tt, ss and ff the codes that Icarus gives for the same vectors. Four more netlists written for the flow, of 1 to 160 cells and one with submodules, are routed by `make cases` and judged by `signoff/blocks.toml`. Both configurations end OPEN only on the lvs item of the tap cell, which signoff's analog kind cannot match (a `tool:` row of `signoff/pending`).
+The cells route in a real block. A 4-bit dual-rail equality comparator that uses every cell, built from four copies of the relaxed XOR that ATN_OPT prints in its delay run, is placed and routed by OpenROAD on the library's rows and passes the routed check of `signoff run`. The XOR block is also routed on its own and judged by `signoff/xor_dr.toml`. Its extracted layout, driven through DATA, NULL and DATA for all four dual-rail codes with both orders of arrival and of departure, gives at tt, ss and ff the codes that Icarus gives for the same vectors. Four more netlists written for the flow, of 1 to 160 cells and one with submodules, are routed by `make cases` and judged by `signoff/blocks.toml`. Both configurations end OPEN only on the lvs item of the tap cell, which signoff's analog kind cannot match (a `tool:` row of `signoff/pending`).
 
 The template, the cells, their characterisation and the blocks are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
