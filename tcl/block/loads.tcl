@@ -358,8 +358,7 @@ proc loads::pin_direction {library cell pin line} {
     liberty::attribute $group direction
 }
 
-# The load range over which every delay and transition table of the output
-# pin is defined, in fF, as {low high}
+# An output of constant function and no timing, such as the tie's
 proc loads::constant {library cell pin} {
     set output [liberty::pin $library $cell $pin]
     expr {[llength [liberty::children $output timing]] == 0
@@ -367,6 +366,8 @@ proc loads::constant {library cell pin} {
           && [liberty::attribute $output function] in {0 1}}
 }
 
+# The load range over which every delay and transition table of the output
+# pin is defined, in fF, as {low high}
 proc loads::axis {library femtofarads cell pin line} {
     variable load_axis
     variable table_types
