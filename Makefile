@@ -57,6 +57,7 @@ ROUTED        := $(addprefix build/block/cmp4_dr/,6_final.odb 6_final.def 6_fina
 ROUTED_XOR    := $(addprefix build/block/xor_dr/,6_final.odb 6_final.def 6_final.v \
                                                  6_final.spef 6_final.gds report.txt)
 XOR_PHASES    := build/xor_dnd/phases.sp
+BUILT_GENLIB  := build/genlib/obthr12.genlib
 ROUTE_SOURCES := $(BUILT_LEF) $(TT_LIBERTY) lef/obthr12_site.lef $(CELLS:%=mag/%.mag) signoff/obthr12.toml \
                  tcl/block/route.tcl tcl/block/pnr.tcl tcl/magic/stream.tcl tcl/magic/log.tcl \
                  tcl/magic/common.tcl tcl/cells.tcl tcl/config.tcl
@@ -68,11 +69,12 @@ MAGIC_TCL    := tcl/magic/common.tcl tcl/magic/view.tcl tcl/magic/log.tcl
 SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl tcl/cells.tcl
 CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
+GENLIB_TCL   := tcl/views/genlib.tcl tcl/views/liberty.tcl tcl/cells.tcl tcl/char/tables.tcl
 
-.PHONY: all lef gds extract lib verilog benches blocks routed cases block phases pictures views corners sizes
-.PHONY: check check-icarus check-loads sta signoff pending test venv clean
+.PHONY: all lef gds extract lib verilog genlib benches blocks routed cases block phases pictures views corners sizes
+.PHONY: check check-icarus check-loads check-genlib sta signoff pending test venv clean
 
-all: lef gds lib verilog benches blocks routed cases $(XOR_PHASES)
+all: lef gds lib verilog $(BUILT_GENLIB) benches blocks routed cases $(XOR_PHASES)
 
 lef: $(BUILT_LEF)
 
@@ -143,6 +145,26 @@ build/verilog/%.v: $(TT_LIBERTY) $(VERILOG_TCL)
 # ports in the order of the schematics
 $(BLACKBOXES) &: $(CELLS:%=cdl/%.cdl) $(VERILOG_TCL)
 	tclsh tcl/views/verilog.tcl -blackbox cdl build/verilog $(CELLS)
+
+# ------------------------------------------------------------------------------
+# GENLIB for ATN_OPT and ABC
+# ------------------------------------------------------------------------------
+
+GENLIB = tclsh tcl/views/genlib.tcl $(TT_LIBERTY) build/lef $(BUILT_GENLIB) $(CELLS)
+
+$(BUILT_GENLIB): $(TT_LIBERTY) $(BUILT_LEF) $(GENLIB_TCL)
+	$(GENLIB)
+
+# The same file written again whatever the age of its sources, for a
+# fault that patches the writer in a copy of the project
+genlib:
+	$(GENLIB)
+
+# The project's own check of the GENLIB against the tt Liberty and the LEF.
+# It names no file prerequisite, so that in a copy of the project it judges
+# the files there and starts no characterisation.
+check-genlib:
+	tclsh tcl/views/check_genlib.tcl $(BUILT_GENLIB) $(TT_LIBERTY) build/lef
 
 # ------------------------------------------------------------------------------
 # Benches generated from the cell table
@@ -280,10 +302,11 @@ check-loads: build/block/cmp4_dr/6_final.spef $(BUILT_LIB)
 # Built views are copied into the committed folders only on request, so that
 # sign-off compares the committed files with fresh ones.
 views: all
-	@mkdir -p lef lib verilog benches block
+	@mkdir -p lef lib verilog genlib benches block
 	cp $(BUILT_LEF) lef/
 	cp $(BUILT_LIB) lib/
 	cp $(BUILT_VERILOG) verilog/
+	cp $(BUILT_GENLIB) genlib/
 	cp $(BUILT_BENCHES) benches/
 	cp $(BUILT_BLOCKS) block/
 
@@ -302,7 +325,7 @@ sizes:
 # list and the test results; the target fails if any stage failed.
 check:
 	@status=0; \
-	for stage in all signoff check-icarus check-loads sta pending test; do \
+	for stage in all signoff check-icarus check-loads check-genlib sta pending test; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || { status=1; echo "==== stage $$stage FAILED"; }; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -163,6 +163,8 @@ follow.
    * - ngspice
      - ``cdl/CELL.cdl`` or the netlist of ``signoff extract``, with the
        kit's ``libs.tech/combined/sky130.lib.spice``
+   * - ATN_OPT, ABC (``yosys-abc``)
+     - ``genlib/obthr12.genlib``, read with ``read_genlib``
 
 3.1 Place and route
 -------------------
@@ -262,6 +264,50 @@ O is x and stays x until the inputs of the cell agree, because no cell has
 a reset: a C-element leaves x at its first set or reset, an OR gate at its
 first input high or all inputs low. A testbench starts every input at
 NULL to bring the whole block to a known state.
+
+3.5 Mapping with the GENLIB
+---------------------------
+
+``genlib/obthr12.genlib`` describes the nine logic cells in the SIS GENLIB
+format that ATN_OPT reads for its ``thr.lib`` (the ATN_OPT toolset document,
+"Cell Library (2): How to Extend and Update"). ``tcl/views/genlib.tcl``
+writes it from ``tcl/cells.tcl``, the LEF and the tt Liberty. A cell with
+hysteresis is written by its set function, as that document's digression
+on sequential threshold cells models g22 by AND2: g22x1 is ``O=a*b;``,
+g23x1 ``O=a*b+a*c+b*c;`` and g24w2x1 ``O=a+b*c+b*d+c*d;``. The tie, the tap
+and the fillers have no gate.
+
+Area is the LEF area in um2. Each input has a PIN line::
+
+   PIN name phase input_load max_load rise_block rise_fanout fall_block fall_fanout
+
+with the Liberty pin capacitance as input load and the largest load of the
+Liberty axis as maximum load, both in fF. Rise and fall are the output's
+edges. Block delay is the Liberty delay at the reference input transition
+of 0.1224740 ns (the middle point of the axis, as for the Verilog specify
+delays), extrapolated linearly to zero load through the two smallest loads
+of the cell's axis (0.5 and 1.2091 fF at drive 1, 0.5 and 1.3572 fF at
+drive 2), and fanout delay is the slope between them in ns/fF. The header
+of the file states the same.
+
+``make check-genlib`` (``tcl/views/check_genlib.tcl``, run by ``make
+check``) judges the built file from the Liberty tables and LEF files alone:
+each function over its whole truth table against the Liberty function or
+the statetable's set function, each phase against the function's
+unateness, each area against the LEF SIZE, and each load and delay against
+the figure recomputed from the tables, which must round to the printed
+digits. The faults ``genlib_g22_or2`` (g22x1 written as ``O=a+b;``) and
+``genlib_rise_fall_swap`` (cell_rise and cell_fall read the other way
+round) of ``signoff/obthr12.toml`` patch the writer in a copy and must fail
+that check. ``yosys-abc`` reads the file and maps a small dual-rail netlist
+with it (``tests/test_genlib.py``)::
+
+   yosys-abc -c "read_genlib genlib/obthr12.genlib; read_blif NETLIST.blif; strash; map; write_blif MAPPED.blif"
+
+One figure was compared with a direct ngspice run of the extracted g22x1 at
+tt (``test_genlib_delay_against_direct_ngspice``): from input a at the
+reference transition and the smallest load, 0.5 fF, the GENLIB gives 0.16910
+ns rise and 0.30814 ns fall, and ngspice 0.16912 ns and 0.30802 ns.
 
 4 C-element feedback
 ====================

@@ -331,21 +331,6 @@ proc loads::node_net {spef nets node line} {
 # Liberty figures
 # ------------------------------------------------------------------------------
 
-proc loads::liberty_femtofarads {library} {
-    variable unit_femtofarads
-    set where [dict get $library source]
-    if {[catch {liberty::complex $library capacitive_load_unit} entries]
-            || [llength $entries] != 1 || [llength [lindex $entries 0]] != 2} {
-        error "loads.tcl: $where: no single capacitive_load_unit (VALUE, UNIT)"
-    }
-    lassign [lindex $entries 0] multiplier unit
-    set unit [string toupper $unit]
-    if {![is_number $multiplier] || $multiplier <= 0 || ![dict exists $unit_femtofarads $unit]} {
-        error "loads.tcl: $where: capacitive_load_unit ($multiplier, $unit) is not known here"
-    }
-    expr {$multiplier * [dict get $unit_femtofarads $unit]}
-}
-
 # Direction of a cell pin, failing with the net's line when the cell or
 # the pin is not in the library
 proc loads::pin_direction {library cell pin line} {
@@ -416,7 +401,7 @@ proc loads::axis {library femtofarads cell pin line} {
 proc loads::net_loads {spef library} {
     variable outside_pin
     set spef_femtofarads [dict get $spef femtofarads]
-    set liberty_femtofarads [liberty_femtofarads $library]
+    set liberty_femtofarads [liberty::femtofarads $library]
 
     lassign $outside_pin outside_cell outside_pin_name
     if {[catch {liberty::capacitance $library $outside_cell $outside_pin_name} outside_load]} {

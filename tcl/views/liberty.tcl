@@ -532,3 +532,33 @@ proc liberty::timing_table {library cell pin related type} {
     }
     dict get [lindex $tables 0] table
 }
+
+# ==============================================================================
+# Units
+# ==============================================================================
+
+# Femtofarads in one capacitive_load_unit of the library
+proc liberty::femtofarads {library} {
+    set where [dict get $library source]
+    if {[catch {complex $library capacitive_load_unit} entries]
+            || [llength $entries] != 1 || [llength [lindex $entries 0]] != 2} {
+        fail $where "no single capacitive_load_unit (VALUE, UNIT)"
+    }
+    lassign [lindex $entries 0] multiplier unit
+    set unit [string toupper $unit]
+    set known {FF 1.0 PF 1000.0}
+    if {![string is double -strict $multiplier] || $multiplier <= 0 || ![dict exists $known $unit]} {
+        fail $where "capacitive_load_unit ($multiplier, $unit) is not known here"
+    }
+    expr {$multiplier * [dict get $known $unit]}
+}
+
+# Nanoseconds in one time_unit of the library
+proc liberty::nanoseconds {library} {
+    set unit [attribute $library time_unit]
+    set known {1ps 0.001 10ps 0.01 100ps 0.1 1ns 1.0}
+    if {![dict exists $known $unit]} {
+        fail_in $library "time_unit '$unit' is not known here"
+    }
+    dict get $known $unit
+}

@@ -25,6 +25,8 @@ Every cell of the specification is drawn: the central four, the double-drive C-e
 
 The cells route in a real block. A 4-bit dual-rail equality comparator that uses every cell, built from four copies of the relaxed XOR that ATN_OPT prints in its delay run, is placed and routed by OpenROAD on the library's rows and passes the routed check of `signoff run`. The XOR block is also routed on its own and judged by `signoff/xor_dr.toml`. Its extracted layout, driven through DATA, NULL and DATA for all four dual-rail codes with both orders of arrival and of departure, gives at tt, ss and ff the codes that Icarus gives for the same vectors. Four more netlists written for the flow, of 1 to 160 cells and one with submodules, are routed by `make cases` and judged by `signoff/blocks.toml`. Both configurations end OPEN only on the lvs item of the tap cell, which signoff's analog kind cannot match (a `tool:` row of `signoff/pending`).
 
+The GENLIB file `genlib/obthr12.genlib`, for mapping with ATN_OPT or ABC, takes each cell's area from its LEF and its delays from the tt Liberty, and `make check-genlib` recomputes every figure from those files (section 3.5 of `doc/library.rst`).
+
 The template, the cells, their characterisation and the blocks are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
 ## 2. Commands
@@ -33,8 +35,8 @@ The library has two commands, both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the hold and flip benches, the XOR netlist, the routed comparator and XOR block, the XOR bench's expected codes from Icarus and the flow's routed cases |
-| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator, times the routed blocks in OpenSTA (`make sta`), prints `signoff/pending` and runs the tests (pytest) |
+| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the GENLIB for ATN_OPT and ABC, the hold and flip benches, the XOR netlist, the routed comparator and XOR block, the XOR bench's expected codes from Icarus and the flow's routed cases |
+| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator and the GENLIB check (`make check-genlib`), times the routed blocks in OpenSTA (`make sta`), prints `signoff/pending` and runs the tests (pytest) |
 
 A netlist of library cells of your own is placed, routed and streamed into `build/block/TOP/` by
 
@@ -46,7 +48,7 @@ where `TOP` is the top module, which must have ports. The flow stops with the fi
 
 Section 3 of `doc/library.rst`, "Using obthr12", gives the files and commands for OpenROAD, OpenSTA, Yosys, Icarus and ngspice.
 
-`make views` copies the freshly built LEF, Liberty, Verilog, benches and XOR netlist into `lef/`, `lib/`, `verilog/`, `benches/` and `block/`. `make pictures` draws the routed comparator with KLayout into `build/pictures/`. `make corners` characterises ff, sf and fs into `build/lib/` only, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
+`make views` copies the freshly built LEF, Liberty, Verilog, GENLIB, benches and XOR netlist into `lef/`, `lib/`, `verilog/`, `genlib/`, `benches/` and `block/`. `make pictures` draws the routed comparator with KLayout into `build/pictures/`. `make corners` characterises ff, sf and fs into `build/lib/` only, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
 
 The cells come from the `cells` list of `signoff/obthr12.toml`. `make` stops before building anything when that list cannot be read, when `$PDK_ROOT/sky130A` is missing (PDK_ROOT defaults to `/opt/pdk`), or when a listed cell has no layout or schematic. A view whose tool logs an error is not written, so a failed build never leaves a file that a later `make` or `make views` takes as good.
 
@@ -61,7 +63,7 @@ The flow needs the tools below on the PATH, with the kit under `$PDK_ROOT` (sky1
 | ngspice | device-size test, characterisation and benches |
 | OpenROAD | placement and routing of the blocks |
 | OpenSTA (`sta`) | timing and power of the routed blocks |
-| Icarus Verilog, Yosys | block simulation, black-box linking and Liberty reading |
+| Icarus Verilog, Yosys | block simulation, black-box linking and Liberty reading; `yosys-abc` reads the GENLIB |
 | KLayout | DRC, through `signoff`, and pictures |
 | tclsh with tcllib | the project's own scripts |
 | `signoff` | the project's sign-off |
