@@ -50,7 +50,7 @@ BUILT_GDS     := $(CELLS:%=build/gds/%.gds)
 BUILT_LIB     := $(foreach corner,$(CORNERS_CI),build/lib/$(LIBERTY_$(corner)).lib)
 BLACKBOXES    := build/verilog/obthr12__blackbox.v build/verilog/obthr12__blackbox_pp.v
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v) $(BLACKBOXES)
-BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp
+BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp build/benches/dnd.sp
 BUILT_BLOCKS  := build/block/xor_dr.v build/block/xor_dr.cdl
 ROUTED        := $(addprefix build/block/cmp4_dr/,6_final.odb 6_final.def 6_final.v \
                                                   6_final.spef 6_final.gds report.txt)
@@ -64,6 +64,11 @@ ROUTE_SOURCES := $(BUILT_LEF) $(TT_LIBERTY) lef/obthr12_site.lef $(CELLS:%=mag/%
 FLOW_CASES    := block_one block_three block_small block_array
 ROUTED_CASES  := $(FLOW_CASES:%=build/block/%/report.txt)
 EXTRACTED     := build/extracted/cells.stamp
+PEERS         := $(shell tclsh tcl/bench/decks.tcl peers $(CELLS))
+ifneq ($(.SHELLSTATUS),0)
+$(error cannot list the kit peers of the energy bench from tcl/bench/decks.tcl)
+endif
+PEER_NETLISTS := $(PEERS:%=build/extracted/%.spice)
 
 MAGIC_TCL    := tcl/magic/common.tcl tcl/magic/view.tcl tcl/magic/log.tcl
 SIMULATE_TCL := tcl/char/characterise.tcl tcl/char/setup.tcl tcl/char/deck.tcl tcl/cells.tcl
@@ -71,16 +76,18 @@ CHAR_TCL     := $(wildcard tcl/char/*.tcl) tcl/cells.tcl
 VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 GENLIB_TCL   := tcl/views/genlib.tcl tcl/views/liberty.tcl tcl/cells.tcl tcl/char/tables.tcl
 
-.PHONY: all lef gds extract lib verilog genlib benches blocks routed cases block phases pictures views corners sizes
-.PHONY: check check-icarus check-loads check-genlib sta signoff pending test venv clean
+.PHONY: all lef gds extract peers lib verilog genlib benches blocks routed cases block phases pictures datasheets views corners sizes
+.PHONY: check check-icarus check-loads check-genlib sta signoff record pending test venv clean
 
-all: lef gds lib verilog $(BUILT_GENLIB) benches blocks routed cases $(XOR_PHASES)
+all: lef gds lib verilog $(BUILT_GENLIB) benches blocks routed cases $(XOR_PHASES) datasheet-pages
 
 lef: $(BUILT_LEF)
 
 gds: $(BUILT_GDS)
 
 extract: $(EXTRACTED)
+
+peers: $(PEER_NETLISTS)
 
 lib: $(BUILT_LIB)
 
@@ -118,6 +125,13 @@ $(EXTRACTED): $(CELLS:%=mag/%.mag) $(CELLS:%=cdl/%.cdl) signoff/obthr12.toml
 	    || { tail -20 build/log/extract.log; exit 1; }
 	touch $@
 
+# The kit cells that the energy bench sets beside the library's, extracted
+# the same way. They wait for the cells, whose call shares the work folder.
+$(PEER_NETLISTS) &: signoff/obthr12.toml tcl/bench/decks.tcl | $(EXTRACTED)
+	@mkdir -p build/log
+	signoff extract signoff/obthr12.toml $(PEERS) > build/log/extract_peers.log 2>&1 \
+	    || { tail -20 build/log/extract_peers.log; exit 1; }
+
 # ------------------------------------------------------------------------------
 # Liberty, one ngspice process a corner
 # ------------------------------------------------------------------------------
@@ -132,7 +146,10 @@ build/lib/obthr12__%.lib: build/char/$$(firstword $$(subst _, ,$$*))/ngspice.log
 	tclsh tcl/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) \
 	    build/char/$(firstword $(subst _, ,$*)) build/lef $@ $(CELLS)
 
-corners: $(foreach corner,$(CORNERS_OTHER),build/lib/$(LIBERTY_$(corner)).lib)
+# ff, sf and fs side by side, one ngspice process a corner; not in CI
+corners:
+	$(MAKE) --no-print-directory -j$(words $(CORNERS_OTHER)) \
+	    $(foreach corner,$(CORNERS_OTHER),build/lib/$(LIBERTY_$(corner)).lib)
 
 # ------------------------------------------------------------------------------
 # Verilog models and black boxes
@@ -172,6 +189,15 @@ check-genlib:
 
 build/benches/%.sp: tcl/bench/decks.tcl tcl/cells.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
 	tclsh tcl/bench/decks.tcl $* $@ $(CELLS)
+
+build/benches/dnd.sp: $(PEER_NETLISTS)
+
+# The energy bench's figures of the last signoff run of obthr12, which the
+# datasheets read; not in CI, and committed after a run.
+record:
+	tclsh tcl/bench/record.tcl build/signoff/obthr12 build/record/dnd.csv $(CELLS)
+	@mkdir -p doc/cells
+	cp build/record/dnd.csv doc/cells/dnd.csv
 
 # ------------------------------------------------------------------------------
 # Dual-rail blocks
@@ -218,6 +244,40 @@ build/pictures/%.png: build/block/%/6_final.gds tcl/views/picture.py
 	@mkdir -p build/pictures
 	klayout -zz -rd gds=$< -rd png=$@ -rd width=1200 \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r tcl/views/picture.py
+
+# ------------------------------------------------------------------------------
+# Datasheets
+# ------------------------------------------------------------------------------
+
+DATASHEET_TCL      := tcl/views/datasheet.tcl tcl/views/liberty.tcl tcl/cells.tcl tcl/bench/decks.tcl
+DATASHEET_LIBS     := build/lib/$(LIBERTY_tt).lib build/lib/$(LIBERTY_ss).lib
+DATASHEET_LOGIC    := $(filter-out tiehl tap fill%,$(CELLS))
+BUILT_DATASHEETS   := $(CELLS:%=build/doc/cells/%.rst)
+DATASHEET_PICTURES := $(CELLS:%=build/datasheets/%_layout.png) \
+                      $(DATASHEET_LOGIC:%=build/datasheets/%_delay.svg)
+
+# Every page in one run, so that a bad record or Liberty leaves none of them
+$(BUILT_DATASHEETS) &: $(DATASHEET_LIBS) $(BUILT_LEF) doc/cells/dnd.csv $(DATASHEET_TCL)
+	tclsh tcl/views/datasheet.tcl $(DATASHEET_LIBS) build/lef doc/cells/dnd.csv build/doc/cells $(CELLS)
+
+.PHONY: datasheet-pages datasheet-views
+
+datasheet-pages: $(BUILT_DATASHEETS)
+
+datasheet-views: $(BUILT_DATASHEETS)
+	@mkdir -p doc/cells
+	cp $(BUILT_DATASHEETS) doc/cells/
+
+# Pictures of the pages, not in CI and not committed
+datasheets: $(DATASHEET_PICTURES)
+
+build/datasheets/%_layout.png: build/gds/%.gds tcl/views/picture.py
+	@mkdir -p build/datasheets
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=600 \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r tcl/views/picture.py
+
+build/datasheets/%_delay.svg: $(DATASHEET_LIBS) tcl/views/plot.tcl tcl/views/liberty.tcl tcl/cells.tcl
+	tclsh tcl/views/plot.tcl $(DATASHEET_LIBS) $@ $*
 
 # ------------------------------------------------------------------------------
 # Icarus runs of the comparator
@@ -301,7 +361,7 @@ check-loads: build/block/cmp4_dr/6_final.spef $(BUILT_LIB)
 
 # Built views are copied into the committed folders only on request, so that
 # sign-off compares the committed files with fresh ones.
-views: all
+views: all datasheet-views
 	@mkdir -p lef lib verilog genlib benches block
 	cp $(BUILT_LEF) lef/
 	cp $(BUILT_LIB) lib/

@@ -614,6 +614,18 @@ with O named in the condition of a hold state. The run fails on any error
 line or unread line in the ngspice log, on a missing measurement and on an
 output that has not settled within 2 % of its rail by the end of its window.
 
+Leakage is read at the end of a transient of 1000 s in steps of at most
+1 s. Each static state is reached as an arc starts, from the rail that O
+keeps, so a held state is never solved from a guess. An operating point
+with ``.nodeset`` was used before, and at ff (1.95 V, -40 C) ngspice reached
+it only by gmin stepping, which released the held O of g22x1 at inputs 01.
+This transient runs with ngspice's own tolerances for charge, truncation
+error and current, because with the arcs' tighter ones its step at the
+input move fell below the minimum at ff. Every output of every static state
+must end within a tenth of the supply of the level that its circuit set,
+else the run fails. Notes of gmin stepping are read only in the log of the
+static states, where that check follows.
+
 The tie has no arc. Its Liberty cell gives HI and LO as the constant
 functions 1 and 0, with the leakage of its one static state, which is
 simulated with each output on its own node. ngspice writes its measures
@@ -716,6 +728,105 @@ Verilog models in ``verilog/`` take their ``specify`` delays from the tt
 Liberty at the middle grid point, and the cells with hysteresis are
 user-defined primitives that hold O while the inputs disagree, as the
 Liberty statetable does.
+
+6.1 Energy beside the kit
+-------------------------
+
+Each logic cell is set beside the cell or pair of cells of
+sky130_fd_sc_hd that a user would place instead (architecture section
+2.3), extracted by ``signoff extract`` the same way (Magic, C only) and
+simulated in the same ngspice run. ``benches/dnd.sp``, which
+``tcl/bench/decks.tcl`` writes from the cell table, drives every circuit
+through NULL, DATA, NULL and DATA with 0.1 ns ramps and loads of 5 fF and
+20 fF. DATA raises the cell's first smallest set of inputs that sets it (a
+and b of g22x1, a of g12x1 and of g24w2x1), and the other inputs stay low.
+Each circuit has its own supply source, and its energy is the charge drawn
+from it over one cycle, from 0.2 ns before the first DATA edge to 0.2 ns
+before the second, times the supply, less the leakage of each state over
+its phase of 4 ns. The delays run from the 50 % point of the input to that
+of the output. ``signoff run signoff/obthr12.toml`` runs the bench at tt and
+ss, and a goal for each cell with a peer bounds its energy at 1.0 times the
+peer's, at both loads and both corners. g22x1 and g22x2 miss it and stand in
+``signoff/pending``.
+
+The table below gives the tt figures of the bench and the areas of the two
+LEF files. The figures come from the signoff run recorded in
+``doc/cells/dnd.csv`` (``make record`` after a run), which the datasheets
+read too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 14 16 16 26
+
+   * - Cell
+     - Peer
+     - Area (um2), ratio
+     - Energy 5 fF (fJ), ratio
+     - Energy 20 fF (fJ), ratio
+     - Rise / fall delay 20 fF (ps), peer's
+   * - g12x1
+     - or2_1
+     - 7.51 against 6.26, 1.20
+     - 34.18 against 37.18, 0.919
+     - 83.32 against 86.52, 0.963
+     - 250.8 / 364.6 against 229.1 / 335.6
+   * - g13x1
+     - or3_1
+     - 9.38 against 6.26, 1.50
+     - 37.35 against 40.15, 0.930
+     - 86.5 against 89.49, 0.967
+     - 259.8 / 539.5 against 237.3 / 517
+   * - g22x1
+     - maj3_1, X fed back to C
+     - 16.89 against 10.01, 1.69
+     - 59.24 against 56.15, 1.055
+     - 113.1 against 105.9, 1.068
+     - 334.7 / 445.6 against 326.6 / 472.4
+   * - g22x2
+     - maj3_1, X fed back to C
+     - 18.77 against 10.01, 1.88
+     - 67.01 against 56.15, 1.193
+     - 120 against 105.9, 1.133
+     - 255.8 / 429.6 against 326.6 / 472.4
+   * - g33x1
+     - two maj3_1 with feedback
+     - 20.64 against 20.02, 1.03
+     - 63.27 against 103.9, 0.609
+     - 117.9 against 153.6, 0.767
+     - 394.7 / 580.9 against 519 / 844
+   * - g23x1
+     - no kit cell
+     - 22.52
+     - 67.45
+     - 124
+     - 360.9 / 551.1
+   * - g24w2x1
+     - no kit cell
+     - 24.40
+     - 80.76
+     - 137.8
+     - 328.5 / 697.3
+   * - invx1
+     - inv_1
+     - 5.63 against 3.75, 1.50
+     - 21.17 against 22.01, 0.962
+     - 70.25 against 71.28, 0.986
+     - 242.2 / 118.1 against 192.4 / 95.34
+   * - bufx2
+     - buf_2
+     - 7.51 against 5.00, 1.50
+     - 40.87 against 45.12, 0.906
+     - 90.67 against 95.27, 0.952
+     - 169.9 / 212.6 against 163.7 / 176.3
+
+At ss the ratios of energy are 0.58 to 0.97 for the cells that meet the
+goal, 1.008 and 1.028 for g22x1 and 1.141 and 1.097 for g22x2 (5 fF and
+20 fF). The delays at 20 fF lie within 1.3 times the peer's at tt, the
+slowest against its peer being invx1 (1.26 for rise). In area, g22x1 and g22x2
+are 1.69 and 1.87 times maj3_1, over the 1.5 that architecture section 2.3
+sets, because 1.78 um is the longest NMOS limiter that fits nine sites. The energy is checked
+a second way for invx1, whose cycle energy lies within 35 % of C V squared
+of its load and the extracted wiring of O (``tests/test_dnd.py``).
 
 7 Blocks
 ========

@@ -188,3 +188,20 @@ def test_unknown_model_named(project):
                      r"at tt, ss, ff, sf, fs, used at cdl/g12x1\.cdl:\d+$",
                      result.stdout, re.MULTILINE), result.stdout
     assert changed(project) == [" M cdl/g12x1.cdl"]
+
+
+# ------------------------------------------------------------------------------
+# Other corners
+# ------------------------------------------------------------------------------
+
+def test_corners_run_side_by_side(project):
+    result = make(project, "-n", "corners")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^make --no-print-directory -j3 ", result.stdout, re.MULTILINE)
+    simulated = re.findall(r"^tclsh tcl/char/characterise\.tcl simulate (\w+) build/char/\1 ",
+                           result.stdout, re.MULTILINE)
+    assert sorted(simulated) == ["ff", "fs", "sf"]
+    libraries = re.findall(r"^ +build/char/\w+ build/lef build/lib/(obthr12__\w+)\.lib ",
+                           result.stdout, re.MULTILINE)
+    assert sorted(set(libraries)) == ["obthr12__ff_n40C_1v95", "obthr12__fs_025C_1v80",
+                                      "obthr12__sf_025C_1v80"]

@@ -106,6 +106,22 @@ def test_start_vector_reaches_hold_from_its_rail(tmp_path):
     assert out.split() == ["11", "00", "10"]
 
 
+def test_held_states_settle_in_the_transient(tmp_path):
+    body = ("set circuits [deck::circuits {g22x1 g12x1}]\n"
+            "foreach held {0 1} {puts [join [deck::static_prints $circuits 1.8 $held {[length(%s)-1]}] |]}")
+    decided, held = tcl_ok(body, tmp_path).splitlines()
+
+    # g22x1 holds O at 01 and 10, either way; its 00 and 11 and every
+    # state of g12x1 are decided by the inputs
+    held_ids = re.findall(r"let l(\d+) = ", held)
+    decided_ids = re.findall(r"let l(\d+) = ", decided)
+    assert len(held_ids) == 4 and len(decided_ids) == 2 + 4
+    assert not set(held_ids) & set(decided_ids)
+    assert held.count("[length(") == 2 * len(held_ids)
+    assert "let l%s = -i(vdd%s)[length(i(vdd%s))-1]" % ((held_ids[0],) * 3) in held
+    assert "let h%s_0 = v(o%s)[length(v(o%s))-1]/1.8" % ((held_ids[0],) * 3) in held
+
+
 # ==============================================================================
 # Log reader
 # ==============================================================================

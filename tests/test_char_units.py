@@ -44,12 +44,15 @@ CIRCUITS = """set circuits {
 
 # Leakage is set high, so that its share of the event energy shows.
 LEAKAGE = {"l4": 1e-7, "l5": 2e-7, "l6": 3e-7}
+# Output levels of the static states, as shares of the supply
+HELD = {"h4_0": 0.0, "h5_0": 1.0, "h6_0": 0.999}
 LOADS = [0.0005, 0.1]
 FINAL = {1: 1.8, 2: 0.0}
 
 
 def arc_values():
     values = dict(LEAKAGE)
+    values.update(HELD)
     values.update({"c1": -3.6e-15, "c2": 4.5e-15, "c3": -5.4e-15})
     for i in range(2):
         for j in range(2):
@@ -167,6 +170,29 @@ def test_table_builder_refuses_missing_value_and_wrong_charge(tmp_path):
     assert "wrong sign for a fall edge" in tcl_error(build(values), tmp_path)
 
 
+# A state just past a tenth of the supply from its level is lost, on
+# either side: state 4 is held low, state 5 high.
+@pytest.mark.parametrize("name, level, lost", [
+    ("h4_0", 0.099, False), ("h4_0", 0.101, True),
+    ("h5_0", 0.901, False), ("h5_0", 0.899, True),
+])
+def test_static_state_must_hold(name, level, lost, tmp_path):
+    values = arc_values()
+    values[name] = level
+    if lost:
+        stderr = tcl_error(build(values), tmp_path)
+        state = name[1]
+        assert f"static state {state}, g12x1" in stderr and f"settled at {level} of the supply" in stderr
+    else:
+        tcl_ok(build(values), tmp_path)
+
+
+def test_static_state_level_missing_fails(tmp_path):
+    values = arc_values()
+    del values["h6_0"]
+    assert "no measurement h6_0" in tcl_error(build(values), tmp_path)
+
+
 # ==============================================================================
 # Log reader on the characteriser's own log
 # ==============================================================================
@@ -203,6 +229,26 @@ def test_log_reader_on_the_characteriser_log(tmp_path):
 def test_log_reader_fails_on_an_edited_characteriser_log(edit, message, tmp_path):
     stderr = tcl_error(read_log_case(tmp_path, edit), tmp_path)
     assert message in stderr
+
+
+# ngspice may reach the static states' operating point by gmin stepping,
+# whose notes are read only there; tables::held_states then judges the
+# states. Anywhere else, and a failed stepping, they fail the run.
+GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def test_gmin_stepping_of_the_static_states_is_read(tmp_path):
+    out = tcl_ok(read_log_case(tmp_path, lambda text: text.replace("l9 = ", GMIN + "l9 = ")),
+                 tmp_path)
+    assert out.endswith("l9 1.510535e-12")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("f1_00 ", GMIN + "f1_00 "), "unread: Note: Starting dynamic gmin stepping"),
+    (lambda text: text.replace("l9 = ", "Warning: Dynamic gmin stepping failed\nl9 = "), "failed"),
+], ids=["before_static_states", "stepping_failed"])
+def test_gmin_stepping_elsewhere_fails(edit, message, tmp_path):
+    assert message in tcl_error(read_log_case(tmp_path, edit), tmp_path)
 
 
 # ==============================================================================

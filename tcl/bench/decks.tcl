@@ -1,5 +1,6 @@
 # ==============================================================================
-# decks.tcl   hold and flip benches of the cells with hysteresis
+# decks.tcl   hold and flip benches of the cells with hysteresis, and the
+#             DATA-NULL-DATA energy bench of the logic cells beside the kit's
 # ==============================================================================
 
 namespace eval decks {
@@ -22,6 +23,33 @@ namespace eval decks {
     variable after_ns     5.5
     variable load_ff      5
     variable flip_step_ps 20
+
+    # DATA-NULL-DATA bench. DATA comes at start_ns, NULL a phase later and
+    # DATA again two phases later. The energy window runs from quiet_ns
+    # before the first DATA to quiet_ns before the second, and the
+    # leakage of each state is the mean current over the leak_ns before it
+    # ends.
+    variable dnd_loads_ff {5 20}
+    variable start_ns     1
+    variable phase_ns     4
+    variable quiet_ns     0.2
+    variable leak_ns      1
+    variable dnd_step_ps  10
+
+    # The cell or pair of cells of sky130_fd_sc_hd that a user would place
+    # instead (architecture section 2.3): kit cell and its pins' nets, where
+    # a, b, c are the cell's inputs, O its output, and any other name a net
+    # inside the peer. A C-element is maj3_1 with its output fed back to C.
+    variable peers {
+        g12x1 {{sky130_fd_sc_hd__or2_1  {A a B b X O}}}
+        g13x1 {{sky130_fd_sc_hd__or3_1  {A a B b C c X O}}}
+        g22x1 {{sky130_fd_sc_hd__maj3_1 {A a B b C O X O}}}
+        g22x2 {{sky130_fd_sc_hd__maj3_1 {A a B b C O X O}}}
+        g33x1 {{sky130_fd_sc_hd__maj3_1 {A a B b C m X m}}
+               {sky130_fd_sc_hd__maj3_1 {A m B c C O X O}}}
+        invx1 {{sky130_fd_sc_hd__inv_1  {A a Y O}}}
+        bufx2 {{sky130_fd_sc_hd__buf_2  {A a X O}}}
+    }
 }
 
 source [file join $decks::root tcl cells.tcl]
@@ -355,6 +383,223 @@ proc decks::flip_deck {cells} {
 }
 
 # ==============================================================================
+# DATA-NULL-DATA bench
+# ==============================================================================
+
+# Logic cells among those given, each checked against the table
+proc decks::logic {names} {
+    if {[llength $names] == 0} {
+        error "no cells given"
+    }
+    set result {}
+    foreach cell $names {
+        if {$cell in $result} {
+            error "cell $cell is given twice"
+        }
+        cells::record $cell
+        if {$cell in [cells::logic_cells]} {
+            lappend result $cell
+        }
+    }
+    if {[llength $result] == 0} {
+        error "no logic cell among: $names"
+    }
+    return $result
+}
+
+# Kit cells of the peers of the given cells, each once
+proc decks::peer_cells {cells} {
+    variable peers
+    set result {}
+    foreach cell $cells {
+        if {![dict exists $peers $cell]} {
+            continue
+        }
+        foreach instance [dict get $peers $cell] {
+            set kit [lindex $instance 0]
+            if {$kit ni $result} {
+                lappend result $kit
+            }
+        }
+    }
+    return $result
+}
+
+# Ports of a kit cell from the netlist that signoff extract wrote
+proc decks::kit_ports {kit} {
+    variable root
+    set path [file join $root build extracted $kit.spice]
+    if {![file readable $path]} {
+        error "$kit: no extracted netlist build/extracted/$kit.spice (make peers)"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\.subckt\\s+$kit\\s+(.+)$" $text -> ports]} {
+        error "$kit: build/extracted/$kit.spice has no .subckt $kit line"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# The inputs that DATA raises: the first smallest set that sets the gate
+proc decks::data_pins {cell} {
+    if {[cells::kind $cell] ne "threshold"} {
+        return [cells::inputs $cell]
+    }
+    lindex [cells::minimal_sets $cell cells::sets_output] 0
+}
+
+# Net of an input: the DATA wave for the pins that DATA raises, else ground
+proc decks::input_net {cell pin} {
+    expr {$pin in [data_pins $cell] ? "data" : "0"}
+}
+
+# Deck net of a net of one circuit on its own supply p_NAME: a supply, an
+# input of the cell, its output O, or a net inside a peer
+proc decks::dnd_net {cell name net} {
+    if {$net in {VPWR VPB}} {
+        return p_$name
+    }
+    if {$net in {VGND VNB}} {
+        return 0
+    }
+    if {$net in [cells::inputs $cell]} {
+        return [input_net $cell $net]
+    }
+    if {$net eq "O"} {
+        return o_$name
+    }
+    return ${name}_$net
+}
+
+proc decks::peer_instances {cell name} {
+    variable peers
+    set kits [dict get $peers $cell]
+    if {[cells::peer $cell] ne "" && [lindex $kits 0 0] ne [cells::peer $cell]} {
+        error "$cell: the bench's peer [lindex $kits 0 0] is not the table's [cells::peer $cell]"
+    }
+    set lines {}
+    set index 0
+    foreach instance $kits {
+        lassign $instance kit pins
+        incr index
+        set nets {}
+        foreach port [kit_ports $kit] {
+            if {$port ni {VPWR VPB VGND VNB} && ![dict exists $pins $port]} {
+                error "$cell: peer $kit has port $port that the bench does not connect"
+            }
+            set net [expr {[dict exists $pins $port] ? [dict get $pins $port] : $port}]
+            lappend nets [dnd_net $cell $name $net]
+        }
+        lappend lines "x${name}_$index [join $nets] $kit"
+    }
+    return $lines
+}
+
+proc decks::cell_instance {cell name} {
+    set nets [lmap port [ports $cell] {dnd_net $cell $name $port}]
+    list "x$name [join $nets] $cell"
+}
+
+proc decks::ns {value} {
+    return [format %g $value]n
+}
+
+# Times of the NULL edge and of the second DATA edge, ns
+proc decks::dnd_edges {} {
+    variable start_ns
+    variable phase_ns
+    list [expr {$start_ns + $phase_ns}] [expr {$start_ns + 2 * $phase_ns}]
+}
+
+# Energy and delay measures of one circuit on supply p_NAME with output
+# o_NAME. The output of an inverter falls at DATA.
+proc decks::dnd_measures {cell name} {
+    variable start_ns
+    variable phase_ns
+    variable quiet_ns
+    variable leak_ns
+    lassign [dnd_edges] null_ns again_ns
+    set from [ns [expr {$start_ns - $quiet_ns}]]
+    set to [ns [expr {$again_ns - $quiet_ns}]]
+    set data_edge [expr {[cells::kind $cell] eq "inverter" ? "fall" : "rise"}]
+    set null_edge [expr {$data_edge eq "rise" ? "fall" : "rise"}]
+    return [list \
+        ".meas tran q_$name integ i(v_$name) from=$from to=$to" \
+        ".meas tran idata_$name avg i(v_$name)\
+            from=[ns [expr {$null_ns - $quiet_ns - $leak_ns}]] to=[ns [expr {$null_ns - $quiet_ns}]]" \
+        ".meas tran inull_$name avg i(v_$name) from=[ns [expr {$again_ns - $quiet_ns - $leak_ns}]] to=$to" \
+        ".meas tran e_$name param='-1e15*supply*(q_$name - (idata_$name + inull_$name)*${phase_ns}e-9)'" \
+        ".meas tran t${data_edge}_$name trig v(data) val={vdd/2} rise=1\
+            targ v(o_$name) val={vdd/2} $data_edge=1 td=$from" \
+        ".meas tran t${null_edge}_$name trig v(data) val={vdd/2} fall=1\
+            targ v(o_$name) val={vdd/2} $null_edge=1 td=[ns [expr {$null_ns - $quiet_ns}]]" \
+        ".meas tran rise_ps_$name param='1e12*trise_$name'" \
+        ".meas tran fall_ps_$name param='1e12*tfall_$name'"]
+}
+
+proc decks::dnd_deck {cells} {
+    variable dnd_loads_ff
+    variable start_ns
+    variable phase_ns
+    variable quiet_ns
+    variable leak_ns
+    variable dnd_step_ps
+    variable ramp_ns
+    variable peers
+
+    lassign [dnd_edges] null_ns again_ns
+    set stop [expr {$again_ns + $ramp_ns}]
+    set lines [header dnd "energy per DATA-NULL-DATA cycle beside the kit's cells"]
+    lappend lines \
+        "" \
+        "* Each logic cell and its peer of architecture section 2.3, on the" \
+        "* netlists of signoff extract, with $ramp_ns ns input ramps and loads of" \
+        "* [join $dnd_loads_ff { and }] fF. The inputs that DATA raises (the cell's first smallest set" \
+        "* that sets it) follow the wave on net data: NULL to $start_ns ns, DATA from" \
+        "* $start_ns ns, NULL from $null_ns ns and DATA again from $again_ns ns; the" \
+        "* other inputs stay low. Each circuit has its own supply source, so" \
+        "* e_NAME is the energy in fJ drawn from it between $quiet_ns ns before the two" \
+        "* DATA edges, less leakage: the mean current over the last $leak_ns ns of each" \
+        "* state times the phase of $phase_ns ns. ratio_CELL_LOADf is the cell's" \
+        "* energy over its peer's. rise_ps_NAME and fall_ps_NAME are the delays" \
+        "* from the 50 % point of the data wave to the 50 % point of the output," \
+        "* in ps (an inverter's output falls at DATA)."
+    foreach kit [peer_cells $cells] {
+        lappend lines ".include \$ROOT/build/extracted/$kit.spice"
+    }
+    lappend lines "" \
+        "vdata data 0 pwl(0 0 [ns $start_ns] 0 [ns [expr {$start_ns + $ramp_ns}]] {vdd}\
+            [ns $null_ns] {vdd} [ns [expr {$null_ns + $ramp_ns}]] 0\
+            [ns $again_ns] 0 [ns [expr {$again_ns + $ramp_ns}]] {vdd})" \
+        ".meas tran supply find v(vdd) at=[ns $start_ns]"
+
+    foreach cell $cells {
+        lappend lines {*}[section "$cell, DATA raises [join [data_pins $cell] {, }]"]
+        foreach load $dnd_loads_ff {
+            set names [list ${cell}_${load}f]
+            set circuits [list $names [cell_instance $cell ${cell}_${load}f]]
+            if {[dict exists $peers $cell]} {
+                set peer peer_${cell}_${load}f
+                lappend names $peer
+                lappend circuits $peer [peer_instances $cell $peer]
+            }
+            foreach {name instance} $circuits {
+                lappend lines "v_$name p_$name 0 {vdd}" {*}$instance "c_$name o_$name 0 ${load}f"
+                lappend lines {*}[dnd_measures $cell $name]
+            }
+            if {[dict exists $peers $cell]} {
+                lappend lines ".meas tran ratio_${cell}_${load}f param='e_${cell}_${load}f/e_$peer'"
+            }
+            lappend lines ""
+        }
+    }
+
+    lappend lines {*}[control [ns $stop] ${dnd_step_ps}p]
+    return [join $lines \n]\n
+}
+
+# ==============================================================================
 # Output
 # ==============================================================================
 
@@ -374,15 +619,19 @@ proc decks::write {path text} {
 }
 
 proc decks::main {arguments} {
+    if {[lindex $arguments 0] eq "peers"} {
+        puts [peer_cells [logic [lrange $arguments 1 end]]]
+        return
+    }
     if {[llength $arguments] < 2} {
-        error "usage: tclsh tcl/bench/decks.tcl hold|flip OUTPUT CELL ..."
+        error "usage: tclsh tcl/bench/decks.tcl hold|flip|dnd OUTPUT CELL ... or peers CELL ..."
     }
     set cells [lassign $arguments bench output]
-    set cells [select $cells]
     switch -- $bench {
-        hold    {set text [hold_deck $cells]}
-        flip    {set text [flip_deck $cells]}
-        default {error "unknown bench '$bench', expected hold or flip"}
+        hold    {set text [hold_deck [select $cells]]}
+        flip    {set text [flip_deck [select $cells]]}
+        dnd     {set text [dnd_deck [logic $cells]]}
+        default {error "unknown bench '$bench', expected hold, flip or dnd"}
     }
     write $output $text
 }

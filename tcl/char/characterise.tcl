@@ -110,7 +110,10 @@ proc simulate {corner logic rundir extracted log} {
     }
 
     # The log is checked before it is kept, so a broken run never stands.
-    if {[catch {results::read_log [read_text $log.tmp] [tables::expected_names $circuits]} message]} {
+    if {[catch {
+        set values [results::read_log [read_text $log.tmp] [tables::expected_names $circuits]]
+        tables::held_states $circuits $values
+    } message]} {
         puts stderr "characterisation at [dict get $corner name] failed: $message"
         exit 1
     }

@@ -93,6 +93,18 @@ proc deck::drive_source {circuit} {
     return "vm[dict get $circuit id]"
 }
 
+# Output pins and their nodes: a cell of one output drives o$id, and the
+# tie drives one node a pin.
+proc deck::output_nodes {circuit} {
+    set id [dict get $circuit id]
+    set outputs [cells::outputs [dict get $circuit cell]]
+    set result [dict create]
+    foreach pin $outputs {
+        dict set result $pin [expr {[llength $outputs] == 1 ? "o$id" : "o${id}_$pin"}]
+    }
+    return $result
+}
+
 # Netlist lines of one circuit
 proc deck::circuit_lines {circuit ports vdd load} {
     set id     [dict get $circuit id]
@@ -111,19 +123,13 @@ proc deck::circuit_lines {circuit ports vdd load} {
             lappend lines "vs${id}_$pin ${node}_s 0 [pwl $vdd $first $second]"
             set step [expr {[dict get $circuit edge] eq "rise" ? $vdd : -$vdd}]
             lappend lines "vm$id $node ${node}_s pulse(0 $step ${::setup::edge_at}n 1p 1p 1u 2u)"
-        } elseif {$role eq "leakage"} {
-            lappend lines "vs${id}_$pin $node 0 dc [expr {$second * $vdd}]"
         } else {
             lappend lines "vs${id}_$pin $node 0 [pwl $vdd $first $second]"
         }
     }
 
-    # A cell of one output drives o$id, and the tie drives one node a pin.
     set outputs [cells::outputs $cell]
-    set output_nodes {}
-    foreach pin $outputs {
-        dict set output_nodes $pin [expr {[llength $outputs] == 1 ? "o$id" : "o${id}_$pin"}]
-    }
+    set output_nodes [output_nodes $circuit]
 
     set connections {}
     foreach port $ports {
@@ -219,7 +225,7 @@ proc deck::write {corner cells extracted models options} {
     set texts [dict create \
         arc     [list "* $title, arcs" {*}$header] \
         quiet   [list "* $title, quiet edges" {*}$header] \
-        leakage [list "* $title, static states" {*}$header]]
+        leakage [list "* $title, static states" {*}$header {*}$::setup::static_options]]
 
     foreach circuit $circuits {
         set cell [dict get $circuit cell]
@@ -250,14 +256,16 @@ proc deck::write {corner cells extracted models options} {
         }
     }
 
-    # static states
+    # A state that the inputs decide comes from the operating point. A held
+    # state is reached as the arcs start, from the rail that O keeps, and
+    # settles in a long transient, because the operating point of a held
+    # state needs gmin stepping at ff, which released a held O. Each
+    # output's level is printed as a share of the supply, so that a lost
+    # state is caught.
     lappend main "" "source leakage.cir" "op"
-    foreach circuit $circuits {
-        if {[dict get $circuit role] eq "leakage"} {
-            set id [dict get $circuit id]
-            lappend main "let l$id = -i(vdd$id)" "print l$id"
-        }
-    }
+    lappend main {*}[static_prints $circuits $vdd 0 ""]
+    lappend main "tran 10p $::setup::static_s 0 $::setup::static_step_s"
+    lappend main {*}[static_prints $circuits $vdd 1 {[length(%s)-1]}]
     lappend main ".endc" ".end"
 
     set files [dict create char.sp "[join $main \n]\n"]
@@ -265,6 +273,31 @@ proc deck::write {corner cells extracted models options} {
         dict set files $role.cir "[join [dict get $texts $role] \n]\n.end\n"
     }
     return [list $files $circuits]
+}
+
+# Leakage and output levels of the static states that are held (1) or that
+# the inputs decide (0), each vector read at the given index
+proc deck::static_prints {circuits vdd held index} {
+    set lines {}
+    foreach circuit $circuits {
+        if {[dict get $circuit role] ne "leakage"} {
+            continue
+        }
+        set cell [dict get $circuit cell]
+        if {([cells::evaluate $cell [dict get $circuit vector_before]] eq "hold") != $held} {
+            continue
+        }
+        set id [dict get $circuit id]
+        set current "i(vdd$id)"
+        lappend lines "let l$id = -$current[format $index $current]" "print l$id"
+        set number 0
+        foreach node [dict values [output_nodes $circuit]] {
+            set level "v($node)"
+            lappend lines "let h${id}_$number = $level[format $index $level]/$vdd" "print h${id}_$number"
+            incr number
+        }
+    }
+    return $lines
 }
 
 # Control lines of one transient of every circuit of a role

@@ -23,6 +23,15 @@ namespace eval results {
         {^binary raw file\b}
         {^Total analysis time}
     }
+
+    # Lines that the static states' operating point may print. They are
+    # read only after the title of that circuit, and tables::held_states
+    # then checks that every state held.
+    variable static_title    {^Circuit: \* .*, static states$}
+    variable static_patterns {
+        {^Note: Starting dynamic gmin stepping$}
+        {^Note: Dynamic gmin stepping completed$}
+    }
 }
 
 # Returns a dict of name -> value for exactly the expected names. Raises an
@@ -31,6 +40,8 @@ namespace eval results {
 proc results::read_log {text expected} {
     variable error_pattern
     variable benign_patterns
+    variable static_title
+    variable static_patterns
 
     set wanted [dict create]
     foreach name $expected {
@@ -40,11 +51,15 @@ proc results::read_log {text expected} {
     set values [dict create]
     set problems {}
     set number 0
+    set patterns $benign_patterns
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
         if {$line eq ""} {
             continue
+        }
+        if {[regexp $static_title $line]} {
+            set patterns [concat $benign_patterns $static_patterns]
         }
         if {[regexp $error_pattern $line]} {
             lappend problems "line $number: $line"
@@ -65,7 +80,7 @@ proc results::read_log {text expected} {
             }
         }
         set benign 0
-        foreach pattern $benign_patterns {
+        foreach pattern $patterns {
             if {[regexp $pattern $line]} {
                 set benign 1
                 break

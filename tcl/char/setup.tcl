@@ -54,6 +54,16 @@ namespace eval setup {
 
     # Grid point of the pin capacitance, by index
     variable capacitance_point {3 0}
+
+    # Static states settle in a transient to this time, in steps of at most
+    # static_step_s, before their leakage is read, s
+    variable static_s      1000
+    variable static_step_s 1
+
+    # ngspice's own charge and truncation tolerances for that transient, and
+    # a current tolerance below the leakage. With the arcs' options its step
+    # at the input move fell below the minimum at ff.
+    variable static_options {".options chgtol=1e-14 trtol=7 abstol=1e-15"}
 }
 
 proc setup::corner {name} {

@@ -16,6 +16,9 @@ proc tables::expected_names {circuits} {
         switch -- [dict get $circuit role] {
             leakage {
                 lappend names l$id
+                for {set index 0} {$index < [llength [cells::outputs [dict get $circuit cell]]]} {incr index} {
+                    lappend names h${id}_$index
+                }
                 continue
             }
             arc {
@@ -72,8 +75,29 @@ proc tables::value {values name} {
     dict get $values $name
 }
 
+# Every static state's outputs where the circuit set them, within a tenth
+# of the supply. An operating point that ngspice reaches by gmin stepping
+# can release a held state, and the leakage of the other state would then
+# stand in the Liberty.
+proc tables::held_states {circuits values} {
+    foreach circuit $circuits {
+        if {[dict get $circuit role] ne "leakage"} {
+            continue
+        }
+        set id [dict get $circuit id]
+        foreach level [dict get $circuit before] index [lsearch -all [dict get $circuit before] *] {
+            set held [value $values h${id}_$index]
+            if {abs($held - $level) > 0.1} {
+                error "static state $id, [dict get $circuit cell] at [dict get $circuit vector_before]:\
+                    output $index settled at $held of the supply, not at $level"
+            }
+        }
+    }
+}
+
 # Leakage current of every static state, by cell, vector and output
 proc tables::leakage_currents {circuits values} {
+    held_states $circuits $values
     set result {}
     foreach circuit $circuits {
         if {[dict get $circuit role] ne "leakage"} {

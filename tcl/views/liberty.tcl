@@ -562,3 +562,31 @@ proc liberty::nanoseconds {library} {
     }
     dict get $known $unit
 }
+
+# ==============================================================================
+# Corners
+# ==============================================================================
+
+# Corner of a library named obthr12__CORNER_TEMPERATURE_VOLTAGE
+proc liberty::corner {library} {
+    set name [lindex [dict get $library names] 0]
+    if {![regexp {^[a-z0-9]+__([a-z]+)_} $name -> corner]} {
+        fail_in $library "library name '$name' names no corner"
+    }
+    return $corner
+}
+
+# The libraries of the paths as a dict from corner, each checked against
+# the corner expected in its place
+proc liberty::read_corners {paths corners} {
+    set result [dict create]
+    foreach path $paths expected $corners {
+        set library [read $path]
+        set corner [corner $library]
+        if {$corner ne $expected} {
+            fail $path "library of corner $corner where the $expected Liberty was expected"
+        }
+        dict set result $corner $library
+    }
+    return $result
+}

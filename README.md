@@ -27,6 +27,8 @@ The cells route in a real block. A 4-bit dual-rail equality comparator that uses
 
 The GENLIB file `genlib/obthr12.genlib`, for mapping with ATN_OPT or ABC, takes each cell's area from its LEF and its delays from the tt Liberty, and `make check-genlib` recomputes every figure from those files (section 3.5 of `doc/library.rst`).
 
+Each cell has a one-page datasheet, `doc/cells/CELL.rst`, generated from the cell table, the LEF, the tt and ss Liberty and the energy record. Each logic cell is set beside the sky130_fd_sc_hd cell that a user would place instead, in energy per DATA-NULL-DATA cycle, delay and area (section 6.1 of `doc/library.rst`). Five of the seven cells with a kit peer draw less energy than it at 5 fF and 20 fF, at tt and ss. The C-elements g22x1 and g22x2 draw up to 1.07 and 1.19 times the energy of maj3_1 with its output fed back, and stand in `signoff/pending`.
+
 The template, the cells, their characterisation and the blocks are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
 ## 2. Commands
@@ -35,7 +37,7 @@ The library has two commands, both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the GENLIB for ATN_OPT and ABC, the hold and flip benches, the XOR netlist, the routed comparator and XOR block, the XOR bench's expected codes from Icarus and the flow's routed cases |
+| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the GENLIB for ATN_OPT and ABC, the hold, flip and energy benches (with the kit peers' netlists from `signoff extract`), the XOR netlist, the routed comparator and XOR block, the XOR bench's expected codes from Icarus, the flow's routed cases and the datasheets |
 | `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator and the GENLIB check (`make check-genlib`), times the routed blocks in OpenSTA (`make sta`), prints `signoff/pending` and runs the tests (pytest) |
 
 A netlist of library cells of your own is placed, routed and streamed into `build/block/TOP/` by
@@ -48,7 +50,7 @@ where `TOP` is the top module, which must have ports. The flow stops with the fi
 
 Section 3 of `doc/library.rst`, "Using obthr12", gives the files and commands for OpenROAD, OpenSTA, Yosys, Icarus and ngspice.
 
-`make views` copies the freshly built LEF, Liberty, Verilog, GENLIB, benches and XOR netlist into `lef/`, `lib/`, `verilog/`, `genlib/`, `benches/` and `block/`. `make pictures` draws the routed comparator with KLayout into `build/pictures/`. `make corners` characterises ff, sf and fs into `build/lib/` only, and `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
+`make views` copies the freshly built LEF, Liberty, Verilog, GENLIB, benches, XOR netlist and datasheets into `lef/`, `lib/`, `verilog/`, `genlib/`, `benches/`, `block/` and `doc/cells/`. `make datasheets` draws each cell's layout with KLayout and its delay against load as SVG into `build/datasheets/`. `make pictures` draws the routed comparator with KLayout into `build/pictures/`. `make corners` characterises ff, sf and fs into `build/lib/` only, one ngspice process a corner side by side, and `make record` writes the energy figures of the last `signoff run signoff/obthr12.toml` into `doc/cells/dnd.csv`. `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
 
 The cells come from the `cells` list of `signoff/obthr12.toml`. `make` stops before building anything when that list cannot be read, when `$PDK_ROOT/sky130A` is missing (PDK_ROOT defaults to `/opt/pdk`), or when a listed cell has no layout or schematic. A view whose tool logs an error is not written, so a failed build never leaves a file that a later `make` or `make views` takes as good.
 
