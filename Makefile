@@ -52,6 +52,11 @@ BLACKBOXES    := build/verilog/obthr12__blackbox.v build/verilog/obthr12__blackb
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v) $(BLACKBOXES)
 BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp build/benches/dnd.sp
 BUILT_BLOCKS  := build/block/xor_dr.v build/block/xor_dr.cdl
+DR_BLOCKS     := $(shell tclsh tcl/blocks.tcl names)
+ifneq ($(.SHELLSTATUS),0)
+$(error cannot read the block table of tcl/blocks.tcl)
+endif
+BUILT_DR      := $(foreach block,$(DR_BLOCKS),build/block/dr/$(block).v build/block/dr/$(block).cdl)
 ROUTED        := $(addprefix build/block/cmp4_dr/,6_final.odb 6_final.def 6_final.v \
                                                   6_final.spef 6_final.gds report.txt)
 ROUTED_XOR    := $(addprefix build/block/xor_dr/,6_final.odb 6_final.def 6_final.v \
@@ -77,7 +82,7 @@ VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 GENLIB_TCL   := tcl/views/genlib.tcl tcl/views/liberty.tcl tcl/cells.tcl tcl/char/tables.tcl
 
 .PHONY: all lef gds extract peers lib verilog genlib benches blocks routed cases block phases pictures datasheets views corners sizes
-.PHONY: check check-icarus check-loads check-genlib sta signoff record pending test venv clean
+.PHONY: check check-icarus check-blocks check-loads check-genlib sta signoff record pending test venv clean
 
 all: lef gds lib verilog $(BUILT_GENLIB) benches blocks routed cases $(XOR_PHASES) datasheet-pages
 
@@ -95,7 +100,7 @@ verilog: $(BUILT_VERILOG)
 
 benches: $(BUILT_BENCHES)
 
-blocks: $(BUILT_BLOCKS)
+blocks: $(BUILT_BLOCKS) $(BUILT_DR)
 
 routed: $(ROUTED) $(ROUTED_XOR)
 
@@ -217,6 +222,17 @@ $(ROUTED) &: block/cmp4_dr.v build/block/xor_dr.v $(ROUTE_SOURCES)
 $(ROUTED_XOR) &: block/xor_dr.v $(ROUTE_SOURCES)
 	tclsh tcl/block/route.tcl xor_dr build/block/xor_dr block/xor_dr.v
 
+# The robust and eager blocks of the two-input gates, from the table of
+# tcl/blocks.tcl through ATN_OPT's BLIF form
+.SECONDARY: $(DR_BLOCKS:%=build/block/dr/%.blif)
+
+build/block/dr/%.blif: tcl/blocks.tcl tcl/cells.tcl
+	tclsh tcl/blocks.tcl blif $* $@
+
+build/block/dr/%.v build/block/dr/%.cdl: build/block/dr/%.blif tcl/block/blif2v.tcl \
+        tcl/cells.tcl tcl/config.tcl signoff/obthr12.toml $(wildcard cdl/*.cdl)
+	tclsh tcl/block/blif2v.tcl $< $* build/block/dr
+
 # Netlists of the flow's own cases, written here in BLIF, each routed alone
 # and signed off by signoff/blocks.toml.
 build/block/cases/%.v build/block/cases/%.cdl: tests/cases/%.blif tcl/block/blif2v.tcl \
@@ -299,6 +315,13 @@ check-icarus: $(ICARUS_MODELS) $(ICARUS_NETLISTS)
 	    $(ICARUS_NETLISTS) $(ICARUS_MODELS) || status=1; \
 	exit $$status
 
+# Every robust and eager block through every code and order of arrival and
+# departure, on the cells' models
+DR_NETLISTS := $(DR_BLOCKS:%=build/block/dr/%.v)
+
+check-blocks: $(DR_NETLISTS) $(ICARUS_MODELS)
+	tclsh tcl/block/check_blocks.tcl build/check_blocks $(DR_NETLISTS) $(ICARUS_MODELS)
+
 # ------------------------------------------------------------------------------
 # Expected codes of the XOR bench
 # ------------------------------------------------------------------------------
@@ -369,6 +392,8 @@ views: all datasheet-views
 	cp $(BUILT_GENLIB) genlib/
 	cp $(BUILT_BENCHES) benches/
 	cp $(BUILT_BLOCKS) block/
+	@mkdir -p block/dr
+	cp $(BUILT_DR) block/dr/
 
 # ------------------------------------------------------------------------------
 # Device sizes at five corners
@@ -385,7 +410,7 @@ sizes:
 # list and the test results; the target fails if any stage failed.
 check:
 	@status=0; \
-	for stage in all signoff check-icarus check-loads check-genlib sta pending test; do \
+	for stage in all signoff check-icarus check-blocks check-loads check-genlib sta pending test; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || { status=1; echo "==== stage $$stage FAILED"; }; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - start )) s"; \

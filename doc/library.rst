@@ -1214,3 +1214,64 @@ failed 57 seeds with one rise and one fall delay fixed for each instance
 over a whole seed, and 204 with a delay drawn for every event. The
 comparator with vy passed all 1000. Every failure leaves y_1 high when done falls, on a word pair that
 differs only in bit 3.
+
+7.6 Robust and eager blocks
+---------------------------
+
+ATN_OPT expands each two-input single-rail gate into a dual-rail block of
+threshold cells (the ATN_OPT toolset document, Example Run #1c). A robust
+block raises no output rail before both inputs hold a code and lowers none
+before both are NULL. An eager block may raise one rail on a single input.
+``tcl/blocks.tcl`` states every block once, each output rail as the cell
+that drives it from input rails or from nested cells. The table below
+gives the blocks, where a nested cell is written inside its driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 44 30
+
+   * - Block
+     - Rail
+     - Robust
+     - Eager
+   * - AND2
+     - z_1
+     - g22x1 (a_1, b_1)
+     - g22x1 (a_1, b_1)
+   * - AND2
+     - z_0
+     - g13x1 of g22x1 (a_0, b_0), (a_0, b_1), (a_1, b_0)
+     - g12x1 (a_0, b_0), the eager rail
+   * - OR2
+     - z_1
+     - g13x1 of g22x1 (a_1, b_1), (a_1, b_0), (a_0, b_1)
+     - g12x1 (a_1, b_1), the eager rail
+   * - OR2
+     - z_0
+     - g22x1 (a_0, b_0)
+     - g22x1 (a_0, b_0)
+   * - XOR2
+     - z_0, z_1
+     - g12x1 of two g22x1, the two codes of that value
+     - none, because every output code of an XOR depends on both inputs
+
+``tclsh tcl/blocks.tcl blif BLOCK FILE`` writes a block in ATN_OPT's BLIF
+form, with the gate (``and2``, ``or2``, ``xor2``) as the tag of every
+instance, and ``tcl/block/blif2v.tcl`` turns it into ``block/dr/BLOCK.v``
+and ``block/dr/BLOCK.cdl`` with instances named ``u_TAG_NET``. The table
+refuses an unknown cell, a rail driven twice and an input rail that does
+not exist, with the line. The blocks ``and1``, ``and2`` and ``z`` of the
+delay run's XOR equal ``and2_eager``, ``and2_robust`` and ``or2_robust``
+once their inputs are assigned, ``and1`` taking its second input
+inverted (``tests/test_blocks.py``).
+
+``make check-blocks`` (``tcl/block/check_blocks.tcl``) runs each block in
+Icarus on the cells' models with their specify delays. From NULL, each of
+the four codes arrives in both orders and leaves in both orders, 16
+sequences a block, and each phase settles for 10 ns. The output code must
+be right, a robust block's rails must move only after the last arrival and
+the last departure, and an eager block's eager rail must rise early in at
+least one sequence. In a run of the committed netlists all five blocks
+pass. z_0 of ``and2_eager`` rose early in the 8 sequences whose first
+input to arrive is 0, and z_1 of ``or2_eager`` in the 8 whose first input
+is 1. The run takes 0.2 s.

@@ -1,0 +1,14 @@
+// Test input written here for tests/test_check_blocks.py, from block/dr/and2_robust.v.
+// z_0 comes from a g12x1 of a_0 and b_0, the eager rail, under the robust name.
+
+module and2_robust (a_0, a_1, b_0, b_1, z_0, z_1);
+    input  a_0;
+    input  a_1;
+    input  b_0;
+    input  b_1;
+    output z_0;
+    output z_1;
+
+    g12x1 u_and2_z_0 (.a(a_0), .b(b_0), .O(z_0));
+    g22x1 u_and2_z_1 (.a(a_1), .b(b_1), .O(z_1));
+endmodule

@@ -37,8 +37,8 @@ The library has two commands, both run from the repository root.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the GENLIB for ATN_OPT and ABC, the hold, flip and energy benches (with the kit peers' netlists from `signoff extract`), the XOR netlist, the routed comparator and XOR block, the XOR bench's expected codes from Icarus, the flow's routed cases and the datasheets |
-| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator and the GENLIB check (`make check-genlib`), times the routed blocks in OpenSTA (`make sta`), prints `signoff/pending` and runs the tests (pytest) |
+| `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the GENLIB for ATN_OPT and ABC, the hold, flip and energy benches (with the kit peers' netlists from `signoff extract`), the XOR netlist, the robust and eager blocks of AND2, OR2 and XOR2 (`block/dr/`), the routed comparator and XOR block, the XOR bench's expected codes from Icarus, the flow's routed cases and the datasheets |
+| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator, the Icarus check of the robust and eager blocks (`make check-blocks`) and the GENLIB check (`make check-genlib`), times the routed blocks in OpenSTA (`make sta`), prints `signoff/pending` and runs the tests (pytest) |
 
 A netlist of library cells of your own is placed, routed and streamed into `build/block/TOP/` by
 
@@ -50,7 +50,7 @@ where `TOP` is the top module, which must have ports. The flow stops with the fi
 
 Section 3 of `doc/library.rst`, "Using obthr12", gives the files and commands for OpenROAD, OpenSTA, Yosys, Icarus and ngspice.
 
-`make views` copies the freshly built LEF, Liberty, Verilog, GENLIB, benches, XOR netlist and datasheets into `lef/`, `lib/`, `verilog/`, `genlib/`, `benches/`, `block/` and `doc/cells/`. `make datasheets` draws each cell's layout with KLayout and its delay against load as SVG into `build/datasheets/`. `make pictures` draws the routed comparator with KLayout into `build/pictures/`. `make corners` characterises ff, sf and fs into `build/lib/` only, one ngspice process a corner side by side, and `make record` writes the energy figures of the last `signoff run signoff/obthr12.toml` into `doc/cells/dnd.csv`. `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
+`make views` copies the freshly built LEF, Liberty, Verilog, GENLIB, benches, block netlists and datasheets into `lef/`, `lib/`, `verilog/`, `genlib/`, `benches/`, `block/`, `block/dr/` and `doc/cells/`. `make datasheets` draws each cell's layout with KLayout and its delay against load as SVG into `build/datasheets/`. `make pictures` draws the routed comparator with KLayout into `build/pictures/`. `make corners` characterises ff, sf and fs into `build/lib/` only, one ngspice process a corner side by side, and `make record` writes the energy figures of the last `signoff run signoff/obthr12.toml` into `doc/cells/dnd.csv`. `make sizes` runs the device-size test of every CDL at the five corners. `.ci/run` installs what the checks use and calls `make check`.
 
 The cells come from the `cells` list of `signoff/obthr12.toml`. `make` stops before building anything when that list cannot be read, when `$PDK_ROOT/sky130A` is missing (PDK_ROOT defaults to `/opt/pdk`), or when a listed cell has no layout or schematic. A view whose tool logs an error is not written, so a failed build never leaves a file that a later `make` or `make views` takes as good.
 
