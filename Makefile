@@ -50,7 +50,7 @@ BUILT_GDS     := $(CELLS:%=build/gds/%.gds)
 BUILT_LIB     := $(foreach corner,$(CORNERS_CI),build/lib/$(LIBERTY_$(corner)).lib)
 BLACKBOXES    := build/verilog/obthr12__blackbox.v build/verilog/obthr12__blackbox_pp.v
 BUILT_VERILOG := $(CELLS:%=build/verilog/%.v) $(BLACKBOXES)
-BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp build/benches/dnd.sp
+BUILT_BENCHES := build/benches/hold.sp build/benches/flip.sp build/benches/dnd.sp build/benches/blocks.sp
 BUILT_BLOCKS  := build/block/xor_dr.v build/block/xor_dr.cdl
 DR_BLOCKS     := $(shell tclsh tcl/blocks.tcl names)
 ifneq ($(.SHELLSTATUS),0)
@@ -196,6 +196,11 @@ build/benches/%.sp: tcl/bench/decks.tcl tcl/cells.tcl signoff/obthr12.toml $(wil
 	tclsh tcl/bench/decks.tcl $* $@ $(CELLS)
 
 build/benches/dnd.sp: $(PEER_NETLISTS)
+
+# The robust and eager blocks side by side, on the cells of signoff extract
+build/benches/blocks.sp: tcl/bench/block_deck.tcl tcl/bench/decks.tcl tcl/blocks.tcl tcl/cells.tcl \
+                         $(DR_BLOCKS:%=build/block/dr/%.cdl) $(wildcard cdl/*.cdl)
+	tclsh tcl/bench/block_deck.tcl $@ build/block/dr $(DR_BLOCKS)
 
 # The energy bench's figures of the last signoff run of obthr12, which the
 # datasheets read; not in CI, and committed after a run.

@@ -1275,3 +1275,119 @@ least one sequence. In a run of the committed netlists all five blocks
 pass. z_0 of ``and2_eager`` rose early in the 8 sequences whose first
 input to arrive is 0, and z_1 of ``or2_eager`` in the 8 whose first input
 is 1. The run takes 0.2 s.
+
+7.7 Energy and latency of the blocks
+------------------------------------
+
+``benches/blocks.sp``, which ``tcl/bench/block_deck.tcl`` writes from the
+block table, drives the five blocks of section 7.6 side by side on the
+cells of ``signoff extract``, each on its own supply, at tt and ss. After
+2 ns of NULL every code of (a, b) arrives twice, first with a leading b by
+1 ns and then the other way, with 0.1 ns ramps. DATA is held for 3 ns after
+the second arrival, the inputs leave in the order they came, and NULL
+lasts 3 ns after the second departure. Each output rail is loaded by input
+a of a g22x1. The energy is the charge drawn from the block's supply over
+the eight cycles, less the leakage of each state, times the supply, per
+cycle. The DATA and NULL latencies run from the 50 % point of the last
+input to that of the rail that holds the code, the worst of the eight
+cycles. The early latency of an eager block runs from the first input to
+the eager rail, in the cycle where the first input alone decides the gate
+(a = 0 first for AND2, a = 1 first for OR2). A miss is a code rail below
+90 % of the supply at the end of DATA or above 10 % at the end of NULL, or
+a resting rail above 10 % at any time of its cycle, and a spec row bounds
+the misses of every block at 0.
+
+The table below gives the figures of ``signoff run signoff/obthr12.toml``
+on the working tree of commit 8c40f8b with the bench added (before it was
+committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 14 14 14 14 10
+
+   * - Block
+     - Corner
+     - Energy (fJ)
+     - DATA (ps)
+     - NULL (ps)
+     - Early (ps)
+     - Misses
+   * - and2_robust
+     - tt
+     - 66.8
+     - 272
+     - 688
+     - -
+     - 0
+   * - and2_robust
+     - ss
+     - 51.2
+     - 438
+     - 1133
+     - -
+     - 0
+   * - and2_eager
+     - tt
+     - 29.6
+     - 161
+     - 291
+     - 90
+     - 0
+   * - and2_eager
+     - ss
+     - 23.4
+     - 258
+     - 432
+     - 135
+     - 0
+   * - or2_robust
+     - tt
+     - 66.8
+     - 272
+     - 688
+     - -
+     - 0
+   * - or2_robust
+     - ss
+     - 51.2
+     - 438
+     - 1133
+     - -
+     - 0
+   * - or2_eager
+     - tt
+     - 29.6
+     - 161
+     - 291
+     - 90
+     - 0
+   * - or2_eager
+     - ss
+     - 23.5
+     - 258
+     - 432
+     - 135
+     - 0
+   * - xor2_robust
+     - tt
+     - 71.3
+     - 264
+     - 545
+     - -
+     - 0
+   * - xor2_robust
+     - ss
+     - 55.1
+     - 426
+     - 864
+     - -
+     - 0
+
+The eager block of AND2 and of OR2 drew 0.44 to 0.46 times the energy of
+the robust one and reached its code in 0.59 times the DATA latency, at tt
+and ss, within the goals of 1.0. The robust AND2 and OR2 are four g22x1
+and a g13x1 against one g22x1 and one g12x1, and their slowest rail passes
+two cells. The figures were checked once by hand for ``and2_eager`` at tt
+(``tests/test_block_bench.py``): the Liberty's arc and input-pin energies
+at 0.06 ns and one g22x1 input of load, and C V squared of that load for
+every output rise, give 31.2 fJ a cycle against the bench's 29.6 fJ.
