@@ -82,7 +82,7 @@ VERILOG_TCL  := tcl/views/verilog.tcl tcl/views/liberty.tcl tcl/cells.tcl
 GENLIB_TCL   := tcl/views/genlib.tcl tcl/views/liberty.tcl tcl/cells.tcl tcl/char/tables.tcl
 
 .PHONY: all lef gds extract peers lib verilog genlib benches blocks routed cases block phases pictures datasheets views corners sizes
-.PHONY: check check-icarus check-blocks check-loads check-genlib sta signoff record pending test venv clean
+.PHONY: check check-icarus check-blocks check-robust check-loads check-genlib sta signoff record pending test venv clean
 
 all: lef gds lib verilog $(BUILT_GENLIB) benches blocks routed cases $(XOR_PHASES) datasheet-pages
 
@@ -327,6 +327,15 @@ DR_NETLISTS := $(DR_BLOCKS:%=build/block/dr/%.v)
 check-blocks: $(DR_NETLISTS) $(ICARUS_MODELS)
 	tclsh tcl/block/check_blocks.tcl build/check_blocks $(DR_NETLISTS) $(ICARUS_MODELS)
 
+# Every signal of each network keeps a path of robust blocks to an output.
+# An eager block alone has none, so of the blocks of block/dr only the
+# robust ones run here; the cases that must fail run in pytest.
+ROBUST_NETWORKS := tests/fixtures/xor_delay_run.blif block/xor_dr.v block/cmp4_dr.v \
+                   $(addprefix block/dr/,$(addsuffix .v,$(filter %_robust,$(DR_BLOCKS))))
+
+check-robust:
+	tclsh tcl/block/robust.tcl -lib block/xor_dr.v $(ROBUST_NETWORKS)
+
 # ------------------------------------------------------------------------------
 # Expected codes of the XOR bench
 # ------------------------------------------------------------------------------
@@ -415,7 +424,7 @@ sizes:
 # list and the test results; the target fails if any stage failed.
 check:
 	@status=0; \
-	for stage in all signoff check-icarus check-blocks check-loads check-genlib sta pending test; do \
+	for stage in all signoff check-icarus check-blocks check-robust check-loads check-genlib sta pending test; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || { status=1; echo "==== stage $$stage FAILED"; }; \
 	    echo "==== stage $$stage: $$(( $$(date +%s) - start )) s"; \

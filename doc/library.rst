@@ -1391,3 +1391,44 @@ two cells. The figures were checked once by hand for ``and2_eager`` at tt
 (``tests/test_block_bench.py``): the Liberty's arc and input-pin energies
 at 0.06 ns and one g22x1 input of load, and C V squared of that load for
 every output rise, give 31.2 fJ a cycle against the bench's 29.6 fJ.
+
+7.8 Robust paths
+----------------
+
+Eager blocks keep a network delay-insensitive only while every signal has
+at least one path of robust blocks to a primary output (the ATN_OPT toolset
+document, on relaxation). ``tcl/block/robust.tcl`` checks that condition on
+a network in ATN_OPT's BLIF or in the project's Verilog, where the tag of
+each instance (``u_TAG_NET``) names the gate it belongs to. Instances tagged
+``done`` form the completion detector, whose outputs count as primary
+outputs. A buffer passes a rail inside its block, and an inverter or a tie
+is allowed only in the completion detector.
+
+Each block is classified by the same walk as ``make check-blocks``, on the
+cells' functions of ``tcl/cells.tcl`` with the state of every C-element
+carried along. From NULL, the inputs arrive one at a time in every order
+with every code and leave in every order, and a rail that rises before the
+last arrival or falls before the last departure makes the block eager. A
+static table of codes cannot do this, because with one input NULL a
+C-element's output depends on its history. The checker then walks the
+block graph and lists every primary input and internal signal with no
+path of robust blocks to an output, with the blocks on its paths. It exits
+non-zero on such a signal, and on an unknown cell, an instance with no tag,
+a rail with no driver and a garbled line, with the file and line. A block
+that reads more than five signals is refused, because the walk of six
+took 24 s.
+
+``make check-robust`` runs it on the delay run's XOR as BLIF and as
+``block/xor_dr.v``, on the comparator ``block/cmp4_dr.v`` and on the three
+robust blocks of ``block/dr``. Every network passes. In the comparator,
+``and1`` of each XOR, ``y`` and ``eq`` are eager, and y keeps its robust
+path through the completion detector. The comparator without vy
+(``tests/cases/cmp4_dr_novy.v``) fails on y, whose only paths lead through
+the eager eq. An eager block alone has no robust path, so ``and2_eager``
+and ``or2_eager`` fail on their own, as ``tests/test_robust.py`` checks.
+The orphan cases of ``tests/cases/robust_*`` fail as they must, and so
+does the delay run's XOR with ``and2`` relaxed too, whose only robust path
+one eager block cuts. The checker does not judge isochronic forks inside a
+block, so the comparator whose veq reads the eq rails before their buffers
+(``tests/cases/cmp4_dr_unbuffered_veq.v``) passes it. The random Icarus run
+of section 7.5 catches that one.

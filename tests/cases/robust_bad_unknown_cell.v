@@ -1,0 +1,11 @@
+// Test input written here for tests/test_robust.py, which must fail it.
+// Line 10 instantiates nand2x1, which is no cell of the library.
+
+module unknown_cell (a_0, a_1, b_0, b_1, z_0, z_1);
+    input  a_0, a_1, b_0, b_1;
+    output z_0, z_1;
+
+    g22x1   u_and2_z_1 (.a(a_1), .b(b_1), .O(z_1));
+    g12x1   u_and2_z_0 (.a(a_0), .b(b_0), .O(z_0));
+    nand2x1 u_and2_n   (.a(a_0), .b(b_0), .O(n));
+endmodule

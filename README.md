@@ -29,7 +29,7 @@ The GENLIB file `genlib/obthr12.genlib`, for mapping with ATN_OPT or ABC, takes 
 
 Each cell has a one-page datasheet, `doc/cells/CELL.rst`, generated from the cell table, the LEF, the tt and ss Liberty and the energy record. Each logic cell is set beside the sky130_fd_sc_hd cell that a user would place instead, in energy per DATA-NULL-DATA cycle, delay and area (section 6.1 of `doc/library.rst`). Five of the seven cells with a kit peer draw less energy than it at 5 fF and 20 fF, at tt and ss. The C-elements g22x1 and g22x2 draw up to 1.07 and 1.19 times the energy of maj3_1 with its output fed back, and stand in `signoff/pending`.
 
-The dual-rail blocks that ATN_OPT expands each two-input gate into, robust and eager, are stated once in `tcl/blocks.tcl` and written to `block/dr/`. `make check-blocks` runs each in Icarus over every code and order of arrival and departure, and `benches/blocks.sp` measures their energy and latency at tt and ss (sections 7.6 and 7.7 of `doc/library.rst`).
+The dual-rail blocks that ATN_OPT expands each two-input gate into, robust and eager, are stated once in `tcl/blocks.tcl` and written to `block/dr/`. `make check-blocks` runs each in Icarus over every code and order of arrival and departure, `benches/blocks.sp` measures their energy and latency at tt and ss, and `make check-robust` checks that every signal of a network keeps a path of robust blocks to an output (sections 7.6 to 7.8 of `doc/library.rst`).
 
 The template, the cells, their characterisation and the blocks are described in `doc/library.rst`. Every item that is not met or not built yet stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
 
@@ -40,7 +40,7 @@ The library has two commands, both run from the repository root.
 | Command | What it does |
 |---|---|
 | `make` | builds every view under `build/`: GDS and LEF from Magic, the tt and ss Liberty from ngspice, Verilog models and black boxes, the GENLIB for ATN_OPT and ABC, the hold, flip and energy benches (with the kit peers' netlists from `signoff extract`) and the bench of the robust and eager blocks, the XOR netlist, the robust and eager blocks of AND2, OR2 and XOR2 (`block/dr/`), the routed comparator and XOR block, the XOR bench's expected codes from Icarus, the flow's routed cases and the datasheets |
-| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator, the Icarus check of the robust and eager blocks (`make check-blocks`) and the GENLIB check (`make check-genlib`), times the routed blocks in OpenSTA (`make sta`), prints `signoff/pending` and runs the tests (pytest) |
+| `make check` | builds, runs `signoff run` on each configuration in `signoff/`, runs the Icarus and load checks of the comparator, the Icarus check of the robust and eager blocks (`make check-blocks`), the robust-path check (`make check-robust`) and the GENLIB check (`make check-genlib`), times the routed blocks in OpenSTA (`make sta`), prints `signoff/pending` and runs the tests (pytest) |
 
 A netlist of library cells of your own is placed, routed and streamed into `build/block/TOP/` by
 
