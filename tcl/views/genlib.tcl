@@ -32,21 +32,6 @@ array set digits {area 4 load 5 block 5 fanout 6}
 # Figures from the Liberty
 # ==============================================================================
 
-# Transition and load axes of a delay table, with the table read so that
-# values are indexed [transition][load] whatever the template's order
-proc delay_axes {table} {
-    set first  [dict get $table variable_1]
-    set second [dict get $table variable_2]
-    set where  [dict get $table source]
-    if {$first eq "input_net_transition" && $second eq "total_output_net_capacitance"} {
-        return [list [dict get $table index_1] [dict get $table index_2] 0]
-    }
-    if {$first eq "total_output_net_capacitance" && $second eq "input_net_transition"} {
-        return [list [dict get $table index_2] [dict get $table index_1] 1]
-    }
-    error "$where: table variables '$first' and '$second' are not input transition and load"
-}
-
 proc increasing {values} {
     for {set i 1} {$i < [llength $values]} {incr i} {
         if {[lindex $values $i] <= [lindex $values $i-1]} {
@@ -59,7 +44,7 @@ proc increasing {values} {
 # Block delay, fanout delay and largest load, in ns and fF, of one delay
 # table at the reference transition
 proc delay_line {table reference femtofarads nanoseconds} {
-    lassign [delay_axes $table] transitions loads swapped
+    lassign [liberty::delay_axes $table] transitions loads swapped
     set where [dict get $table source]
     if {[llength $loads] < 2 || ![increasing $loads] || ![increasing $transitions]} {
         error "$where: the axes must rise and hold at least two loads"
@@ -85,7 +70,7 @@ proc delay_line {table reference femtofarads nanoseconds} {
 # tcl/views/verilog.tcl takes for its specify delays too
 proc reference_transition {library cell output input} {
     set table [liberty::timing_table $library $cell $output $input cell_rise]
-    set transitions [lindex [delay_axes $table] 0]
+    set transitions [lindex [liberty::delay_axes $table] 0]
     lindex $transitions [expr {([llength $transitions] - 1) / 2}]
 }
 
@@ -142,7 +127,7 @@ proc genlib_text {library liberty_path lefdir cells} {
             }
             lappend gates [pin_line $library $cell $output $input $reference $femtofarads $nanoseconds]
             set table [liberty::timing_table $library $cell $output $input cell_rise]
-            set pair [lmap load [lrange [lindex [delay_axes $table] 1] 0 1] {
+            set pair [lmap load [lrange [lindex [liberty::delay_axes $table] 1] 0 1] {
                 format %g [expr {$load * $femtofarads}]
             }]
             if {![dict exists $pairs $pair] || $cell ni [dict get $pairs $pair]} {

@@ -590,3 +590,21 @@ proc liberty::read_corners {paths corners} {
     }
     return $result
 }
+
+# ==============================================================================
+# Delay tables
+# ==============================================================================
+
+# Transition axis, load axis and whether the table is indexed [load]
+# [transition], whatever the order of its template's variables
+proc liberty::delay_axes {table} {
+    set first  [dict get $table variable_1]
+    set second [dict get $table variable_2]
+    if {$first eq "input_net_transition" && $second eq "total_output_net_capacitance"} {
+        return [list [dict get $table index_1] [dict get $table index_2] 0]
+    }
+    if {$first eq "total_output_net_capacitance" && $second eq "input_net_transition"} {
+        return [list [dict get $table index_2] [dict get $table index_1] 1]
+    }
+    fail [dict get $table source] "table variables '$first' and '$second' are not input transition and load"
+}

@@ -31,19 +31,7 @@ proc curve {library cell input type} {
     set where [dict get $table source]
     set nanoseconds [liberty::nanoseconds $library]
     set femtofarads [liberty::femtofarads $library]
-    set first [dict get $table variable_1]
-    set second [dict get $table variable_2]
-    if {$first eq "input_net_transition" && $second eq "total_output_net_capacitance"} {
-        set transitions [dict get $table index_1]
-        set loads [dict get $table index_2]
-        set swapped 0
-    } elseif {$first eq "total_output_net_capacitance" && $second eq "input_net_transition"} {
-        set transitions [dict get $table index_2]
-        set loads [dict get $table index_1]
-        set swapped 1
-    } else {
-        error "$where: table variables '$first' and '$second' are not input transition and load"
-    }
+    lassign [liberty::delay_axes $table] transitions loads swapped
     if {[llength $loads] < 2 || [llength $transitions] == 0} {
         error "$where: the table needs at least two loads"
     }
