@@ -25,13 +25,13 @@ XMP0 O   Z    VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 
 * keeper
 XMNK Z   O    kn   VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
-* Limiter 0.42/1.45 um, gate on VPWR. It sits at the VGND end, so its long
-* channel never loads Z. 1.45 um is the longest that fits the 13-site row,
-* and the 1.5 um reset stack still beats it at sf, its worst corner.
-XMNL kn  VPWR VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=1.45
+* Limiter 0.42/2.83 um, gate on VPWR. It sits at the VGND end, so its long
+* channel never loads Z. Against it the four-high 1.5 um reset stack still
+* resets the cell at 1.6 V and -40 C, where the hvt stack is weakest.
+XMNL kn  VPWR VGND VNB sky130_fd_pr__nfet_01v8     w=0.42 l=2.83
 XMPK Z   O    kp   VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * Limiter 0.42/1.0 um, gate on VGND. It sits at the VPWR end, so its long
 * channel never loads Z, and its length keeps the keeper weaker than the
-* two-high set paths at every corner.
+* two-high set paths at the five corners of the flip bench.
 XMPL kp  VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
 .ENDS

@@ -377,6 +377,13 @@ that showed it.
      - ``benches/flip.sp`` at five corners (step 2), energy rows of
        ``benches/dnd.sp`` (step 6). The runs edited the extracted netlist
        by hand and are not kept in the project.
+   * - S2
+     - high
+     - At 1.6 V and -40 C the keeper NMOS beat the hvt reset stack. g23x1,
+       g24w2x1 and g33x1 never reset, g22x1 and g22x2 not in all mismatch
+       samples.
+     - Wider stacks, longer limiters in g23x1, g24w2x1.
+     - ``*_reset_cold`` rows, ``signoff/keeper.toml``
 
 4 Checked and found sound
 =========================

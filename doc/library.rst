@@ -94,14 +94,14 @@ Pins follow the naming of the ATN_OPT threshold library: inputs ``a``,
    * - g23x1
      - 2-of-3 gate with hysteresis, O rises when two of a, b and c are high
        and falls when all three are low
-     - 12
-     - 22.522
+     - 13
+     - 24.398
      - 14
    * - g24w2x1
      - 2-of-4 gate with hysteresis and a weighted 2, O rises when a is high
        or two of b, c and d are high and falls when all four are low
-     - 13
-     - 24.398
+     - 16
+     - 30.029
      - 16
    * - invx1
      - inverter
@@ -306,8 +306,8 @@ with it (``tests/test_genlib.py``)::
 
 One figure was compared with a direct ngspice run of the extracted g22x1 at
 tt (``test_genlib_delay_against_direct_ngspice``): from input a at the
-reference transition and the smallest load, 0.5 fF, the GENLIB gives 0.16910
-ns rise and 0.30814 ns fall, and ngspice 0.16912 ns and 0.30802 ns.
+reference transition and the smallest load, 0.5 fF, the GENLIB gives 0.17451
+ns rise and 0.23018 ns fall, and ngspice 0.17439 ns and 0.23008 ns.
 
 4 C-element feedback
 ====================
@@ -334,56 +334,68 @@ long channel hangs on Z. The sizes are given below, in um.
      - PMOS limiter
    * - g22x1
      - 2 x 0.42/0.15
-     - 2 x 0.84/0.15
+     - 2 x 1.2/0.15
      - 0.42, 0.84
      - 0.42, 0.42
      - 0.42/1.78
      - 0.42/1.0
    * - g33x1
      - 3 x 0.42/0.15
-     - 3 x 1.0/0.15
+     - 3 x 1.62/0.15
      - 0.42, 0.84
      - 0.42, 0.42
      - 0.42/2.0
      - 0.42/1.0
    * - g22x2
      - 2 x 0.42/0.15
-     - 2 x 0.84/0.15
+     - 2 x 1.2/0.15
      - 2 x 0.42, 2 x 0.84
      - 0.42, 0.42
      - 0.42/1.78
      - 0.42/1.0
    * - g23x1
      - a(b + c) + bc, 5 x 0.42/0.15
-     - 3 x 1.26/0.15
+     - 3 x 1.52/0.15
      - 0.42, 0.84
      - 0.42, 0.42
-     - 0.42/1.38
+     - 0.42/1.84
      - 0.42/1.0
    * - g24w2x1
      - a + b(c + d) + cd, 6 x 0.42/0.15
      - 4 x 1.5/0.15
      - 0.42, 0.84
      - 0.42, 0.42
-     - 0.42/1.45
+     - 0.42/2.83
      - 0.42/1.0
 
-Output and keeper devices have L 0.15. The g22x1 NMOS limiter is the longest
-that fits its nine sites. g22x2 is g22x1 with its output inverter drawn as
-two fingers. In g23x1 the set network takes two strips of diffusion, which
-leaves room in twelve sites for a 1.38 um NMOS limiter only, so its reset
-stack is 1.26 um wide, against 1.0 um in g33x1, to keep the keeper the
-weaker at sf. g24w2x1 has the four-high reset stack, which is weakest at sf,
-so its stack is 1.5 um wide against a 1.45 um NMOS limiter, the longest
-that a straight limiter can take in 13 sites. In schematic runs at tt with
-5 fF, every pair of stack width and limiter length that flipped with margin
-at all five corners drew 52 to 56 fJ a DATA-NULL-DATA cycle, so the pair
-was chosen by the width of the cell. These runs are not kept in the project. The OR gates g12x1 and g13x1 use the same output
-inverter, with a 0.84 um PMOS, after a NOR of 0.42/0.15 devices.
+Output and keeper devices have L 0.15. g22x2 is g22x1 with its output
+inverter drawn as two fingers. The OR gates g12x1 and g13x1 use the same
+output inverter, with a 0.84 um PMOS, after a NOR of 0.42/0.15 devices.
 
-The NMOS limiter opposes the PMOS reset stack, which is weakest at the sf
-corner, where the kit's nfet_01v8 is fast and its pfet_01v8_hvt slow. The
-PMOS limiter opposes the NMOS set stack, which is weakest at fs.
+The NMOS limiter opposes the PMOS reset stack, and the PMOS limiter the NMOS
+set stack. Of the five corners the reset is weakest at sf, where the kit's
+nfet_01v8 is fast and its pfet_01v8_hvt slow, and the set at fs. The reset
+is weaker still where a low supply meets the cold end. At -40 C the hvt
+threshold rises, and at 1.6 V little overdrive is left to a series stack,
+so its current falls far more than that of the keeper's regular-threshold
+NMOS. The reset stacks and NMOS limiters are therefore sized for every
+reset to flip at 1.6 V and -40 C at tt, ss and ff, and over 30 mismatch
+samples at ss.
+
+The cell height bounds a stack's width. Its diffusion must lie 0.18 um
+inside the n-well, which starts at mid-height, and 0.18 um inside the hvtp
+implant, which stops 0.19 um below the top edge to keep the implant
+spacing to the mirrored row above. This leaves at most 1.63 um, less where
+the gate contacts of the stack, which sit below it 0.235 um from its
+diffusion, need more than one row. g22x1 and g22x2 have a 1.2 um stack
+against the 1.78 um NMOS limiter that fits nine sites, and g33x1 a 1.62 um
+stack against a 2.0 um limiter. The contacts of the three stack gates of
+g23x1 take two rows, which leaves 1.52 um for its stack, and 13 sites hold
+a 1.84 um limiter. In g24w2x1 the contacts of the four stack gates take
+three rows, so its stack is 1.5 um wide and its limiter 2.83 um long, in
+16 sites. With every device nominal, every cell still resets at ss, -40 C
+and 1.45 V, the slowest being g23x1 in 3.9 ns (``signoff sim
+signoff/keeper.toml flip --corner ss --at temp=-40 --at vdd=1.45``).
 
 A limiter placed next to Z puts its whole inverted channel on Z, and the
 keeper then fights each transition for longer. With the limiter at the rail
@@ -397,7 +409,9 @@ is not kept in the project.
 The keeper is checked by two benches generated from the cell table.
 ``benches/flip.sp`` flips O from each hold state through the weakest set or
 reset path against the keeper, with 5 fF on O and 0.1 ns ramps, at tt, ss,
-ff, sf and fs. ``benches/hold.sp`` moves each instance from all inputs high
+ff, sf and fs, and its reset cases again at tt, ss and ff at 1.6 V and
+-40 C (the ``*_reset_cold`` rows of ``signoff/keeper.toml``).
+``benches/hold.sp`` moves each instance from all inputs high
 or all inputs low into one hold state and runs two transients at tt and ss.
 The first records the worst O over 100 us. The second runs to 1000 s, with
 steps that start at picoseconds and grow, and its end value is the DC hold
@@ -417,12 +431,13 @@ Every configuration runs ngspice with ``method=gear`` and ``gmin=1e-15``, as
 the characteriser does. With the default trapezoidal method, the 1 us steps
 of the 100 us hold rang until the floating stack nodes flipped g33x1 in 3 of
 30 samples at ss. The hold and flip rows also run over 30 mismatch samples
-(the ``*_mismatch`` rows), in which every sample must hold and flip. The
+(the ``*_mismatch`` rows), in which every sample must hold and flip, and
+the reset cases at ss, 1.6 V and -40 C run over 30 samples too. The
 figures below come from ``signoff run`` of ``signoff/keeper.toml`` and
-``signoff/obthr12.toml`` at step 5 (nominal, and the worst of 30 samples),
-with the limits of 5 ns and 0.9 of the supply. The hold rows are locked at
-tt and ss only. The slowest flip of every corner is a g24w2x1 reset, whose
-four-high PMOS stack pulls Z up against the keeper.
+``signoff/obthr12.toml`` on this commit (nominal, and the worst of 30
+samples), with the limits of 5 ns and 0.9 of the supply. The hold rows are
+locked at tt and ss only. The slowest flip of every corner is a g24w2x1
+reset, whose four-high PMOS stack pulls Z up against the keeper.
 
 .. list-table::
    :header-rows: 1
@@ -436,99 +451,99 @@ four-high PMOS stack pulls Z up against the keeper.
      - fs
      - Limit
    * - g22x1 set (ns)
-     - 0.191
-     - 0.301
-     - 0.143
-     - 0.191
-     - 0.200
+     - 0.196
+     - 0.312
+     - 0.147
+     - 0.196
+     - 0.206
      - 5
    * - g22x1 reset (ns)
-     - 0.327
-     - 0.462
-     - 0.286
-     - 0.409
-     - 0.283
+     - 0.243
+     - 0.350
+     - 0.203
+     - 0.274
+     - 0.225
      - 5
    * - g33x1 set (ns)
-     - 0.234
-     - 0.389
-     - 0.168
-     - 0.226
-     - 0.256
+     - 0.247
+     - 0.415
+     - 0.175
+     - 0.238
+     - 0.270
      - 5
    * - g33x1 reset (ns)
-     - 0.455
-     - 0.634
-     - 0.434
-     - 0.605
-     - 0.381
+     - 0.297
+     - 0.429
+     - 0.248
+     - 0.332
+     - 0.276
      - 5
    * - g22x2 set (ns)
-     - 0.175
-     - 0.288
-     - 0.126
-     - 0.166
-     - 0.193
+     - 0.181
+     - 0.298
+     - 0.129
+     - 0.171
+     - 0.199
      - 5
    * - g22x2 reset (ns)
-     - 0.345
-     - 0.486
-     - 0.304
-     - 0.434
-     - 0.292
+     - 0.247
+     - 0.353
+     - 0.208
+     - 0.282
+     - 0.223
      - 5
    * - g23x1 set (ns)
-     - 0.230
-     - 0.376
-     - 0.167
-     - 0.221
-     - 0.250
+     - 0.240
+     - 0.396
+     - 0.173
+     - 0.231
+     - 0.263
      - 5
    * - g23x1 reset (ns)
-     - 0.421
-     - 0.580
-     - 0.421
-     - 0.561
-     - 0.355
+     - 0.332
+     - 0.480
+     - 0.280
+     - 0.380
+     - 0.303
      - 5
    * - g24w2x1 set (ns)
-     - 0.246
-     - 0.409
-     - 0.175
-     - 0.234
-     - 0.271
+     - 0.252
+     - 0.420
+     - 0.179
+     - 0.240
+     - 0.278
      - 5
    * - g24w2x1 reset (ns)
-     - 0.544
-     - 0.741
-     - 0.612
-     - 0.756
-     - 0.452
+     - 0.476
+     - 0.697
+     - 0.392
+     - 0.548
+     - 0.428
      - 5
    * - slowest flip, 30 samples (ns)
-     - 0.620
-     - 0.856
-     - 0.981
-     - 0.996
-     - 0.520
+     - 0.508
+     - 0.751
+     - 0.420
+     - 0.590
+     - 0.458
      - 5
    * - g22x1 hold1, hold0
-     - 0.990, 0.993
-     - 0.986, 0.990
+     - 0.991, 0.994
+     - 0.987, 0.990
      - not run
      - not run
      - not run
      - 0.9
    * - g33x1 hold1, hold0
-     - 0.990, 0.992
-     - 0.986, 0.988
+     - 0.991, 0.992
+     - 0.988, 0.987
      - not run
      - not run
      - not run
      - 0.9
    * - g22x2 hold1, hold0
-     - 0.994, 0.996
-     - 0.992, 0.994
+     - 0.995, 0.996
+     - 0.993, 0.994
      - not run
      - not run
      - not run
@@ -542,25 +557,68 @@ four-high PMOS stack pulls Z up against the keeper.
      - 0.9
    * - g24w2x1 hold1, hold0
      - 0.990, 0.994
-     - 0.988, 0.992
+     - 0.988, 0.991
      - not run
      - not run
      - not run
      - 0.9
    * - worst hold, 30 samples
-     - 0.989
-     - 0.985
+     - 0.990
+     - 0.986
      - not run
      - not run
      - not run
      - 0.9
 
+The reset cases at 1.6 V and -40 C, from the same run of
+``signoff/keeper.toml``, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - g22x1 reset (ns)
+     - 0.410
+     - 0.553
+     - 0.325
+     - 5
+   * - g33x1 reset (ns)
+     - 0.510
+     - 0.687
+     - 0.431
+     - 5
+   * - g22x2 reset (ns)
+     - 0.442
+     - 0.605
+     - 0.348
+     - 5
+   * - g23x1 reset (ns)
+     - 0.639
+     - 0.902
+     - 0.522
+     - 5
+   * - g24w2x1 reset (ns)
+     - 0.894
+     - 1.241
+     - 0.728
+     - 5
+   * - slowest reset, 30 samples (ns)
+     - not run
+     - 1.507
+     - not run
+     - 5
+
 The worst figure of the 100 us transient is the coupling dip at the input
 move, and the DC level of a good cell is the full rail (1.000 of the held
 level at tt and ss). A g22x1 whose keeper is cut from Z
-(``tests/faults/g22x1_keeper_removed.patch``) holds 0.992 to 0.997 of its
+(``tests/faults/g22x1_keeper_removed.patch``) holds 0.991 to 0.999 of its
 level through the 100 us transient, but at DC its Z settles at a level set
-by the inputs alone. O then keeps only 0.006 of the held low level at tt and
+by the inputs alone. O then keeps only 0.001 of the held low level at tt and
 0.000 of the held high level at ss, so the fault fails ``g22x1_hold0`` at tt
 and ``g22x1_hold1`` at ss. A keeper whose input is cut from O and tied to
 VGND fails ``g22x1_hold1``, because the PMOS keeper then pulls Z up in the
@@ -660,20 +718,20 @@ mean over the static states.
      - Leakage (pW)
    * - g22x1
      - tt
-     - 208
-     - 345
+     - 214
+     - 257
      - 132
-     - 100
-     - 44.5
-     - 4.34
+     - 87
+     - 43.2
+     - 4.32
    * - g33x1
      - tt
-     - 254
-     - 472
-     - 140
-     - 116
-     - 47.5
-     - 4.23
+     - 268
+     - 309
+     - 141
+     - 95
+     - 45.2
+     - 4.14
    * - g12x1
      - tt
      - 140
@@ -692,20 +750,20 @@ mean over the static states.
      - 2.49
    * - g22x1
      - ss
-     - 328
-     - 486
+     - 340
+     - 371
      - 188
-     - 155
-     - 33.3
-     - 5.51
+     - 139
+     - 33.0
+     - 5.83
    * - g33x1
      - ss
-     - 422
-     - 656
-     - 202
-     - 177
-     - 35.2
-     - 6.16
+     - 451
+     - 446
+     - 204
+     - 151
+     - 34.7
+     - 6.78
    * - g12x1
      - ss
      - 205
@@ -723,7 +781,7 @@ mean over the static states.
      - 17.2
      - 4.80
 
-Input capacitance is 1.8 to 2.2 fF at every input of the four cells. The
+Input capacitance is 1.8 to 2.9 fF at every input of the four cells. The
 Verilog models in ``verilog/`` take their ``specify`` delays from the tt
 Liberty at the middle grid point, and the cells with hysteresis are
 user-defined primitives that hold O while the inputs disagree, as the
@@ -779,33 +837,33 @@ read too.
    * - g22x1
      - maj3_1, X fed back to C
      - 16.89 against 10.01, 1.69
-     - 59.24 against 56.15, 1.055
-     - 113.1 against 105.9, 1.068
-     - 334.7 / 445.6 against 326.6 / 472.4
+     - 57.89 against 56.15, 1.031
+     - 111 against 105.9, 1.048
+     - 339.8 / 342.9 against 326.6 / 472.4
    * - g22x2
      - maj3_1, X fed back to C
      - 18.77 against 10.01, 1.88
-     - 67.01 against 56.15, 1.193
-     - 120 against 105.9, 1.133
-     - 255.8 / 429.6 against 326.6 / 472.4
+     - 65.23 against 56.15, 1.162
+     - 117.7 against 105.9, 1.112
+     - 260.9 / 312.4 against 326.6 / 472.4
    * - g33x1
      - two maj3_1 with feedback
      - 20.64 against 20.02, 1.03
-     - 63.27 against 103.9, 0.609
-     - 117.9 against 153.6, 0.767
-     - 394.7 / 580.9 against 519 / 844
+     - 61.38 against 103.9, 0.591
+     - 114.8 against 153.6, 0.748
+     - 409.3 / 389.8 against 519 / 844
    * - g23x1
      - no kit cell
-     - 22.52
-     - 67.45
-     - 124
-     - 360.9 / 551.1
+     - 24.40
+     - 63.86
+     - 118
+     - 367 / 432.4
    * - g24w2x1
      - no kit cell
-     - 24.40
-     - 80.76
-     - 137.8
-     - 328.5 / 697.3
+     - 30.03
+     - 75.42
+     - 128.3
+     - 333.8 / 589.5
    * - invx1
      - inv_1
      - 5.63 against 3.75, 1.50
@@ -819,8 +877,8 @@ read too.
      - 90.67 against 95.27, 0.952
      - 169.9 / 212.6 against 163.7 / 176.3
 
-At ss the ratios of energy are 0.58 to 0.97 for the cells that meet the
-goal, 1.008 and 1.028 for g22x1 and 1.141 and 1.097 for g22x2 (5 fF and
+At ss the ratios of energy are 0.58 to 0.98 for the cells that meet the
+goal, 0.9995 and 1.019 for g22x1 and 1.129 and 1.087 for g22x2 (5 fF and
 20 fF). The delays at 20 fF lie within 1.3 times the peer's at tt, the
 slowest against its peer being invx1 (1.26 for rise). In area, g22x1 and g22x2
 are 1.69 and 1.87 times maj3_1, over the 1.5 that architecture section 2.3
@@ -888,8 +946,8 @@ event's latency from the middle of the last input's ramp to half the
 supply (``latency_z_0_pK``) are printed in the run's log
 (``build/signoff/xor_dr/spec/dnd/CORNER/run.log``), because
 ``spec/values.csv`` holds only the figures of rows. The table below gives
-the figures of ``signoff run signoff/xor_dr.toml`` with the g22x2 of step
-5, with the latencies taken as the worst over the four cycles of each code.
+the figures of ``signoff run signoff/xor_dr.toml`` on this commit, with the
+latencies taken as the worst over the four cycles of each code.
 
 .. list-table::
    :header-rows: 1
@@ -904,29 +962,29 @@ the figures of ``signoff run signoff/xor_dr.toml`` with the g22x2 of step
      - 0
      - 0
    * - worst_level
-     - 7.5e-9
-     - 3.5e-8
-     - 6.3e-9
+     - 7.6e-9
+     - 3.8e-8
+     - 6.4e-9
    * - code 00, z_0 DATA / NULL (ps)
-     - 504 / 1035
-     - 819 / 1709
-     - 357 / 834
+     - 524 / 914
+     - 866 / 1456
+     - 371 / 667
    * - code 01, z_1 DATA / NULL (ps)
-     - 517 / 1107
-     - 855 / 1871
-     - 367 / 854
+     - 545 / 1028
+     - 877 / 1760
+     - 380 / 731
    * - code 10, z_1 DATA / NULL (ps)
-     - 655 / 1611
-     - 1082 / 2698
-     - 481 / 1124
+     - 671 / 1364
+     - 1139 / 2412
+     - 482 / 1031
    * - code 11, z_0 DATA / NULL (ps)
-     - 512 / 1060
-     - 845 / 1802
-     - 362 / 822
+     - 547 / 982
+     - 896 / 1534
+     - 378 / 711
 
 Code 10 is the slowest, because z_1 then rises and falls through four
-levels (``and2_c0``, ``and2_0``, ``z_c2``, ``z_1``). NULL takes about twice
-as long as DATA, because a C-element resets through its two-high PMOS
+levels (``and2_c0``, ``and2_0``, ``z_c2``, ``z_1``). NULL takes 1.7 to 2.1
+times as long as DATA, because a C-element resets through its two-high PMOS
 stack and the OR cells fall through their NOR's series PMOS.
 
 7.2 Comparator
@@ -1058,15 +1116,15 @@ flow is deterministic.
      - 65 (36 g22x2, 2 g22x1, 2 g33x1, 9 g12x1, 9 g13x1, 1 g23x1, 1 g24w2x1,
        3 bufx2, 1 invx1, 1 tiehl)
    * - Taps and fillers
-     - 36 tap, 179 fill2, 32 fill1
+     - 36 tap, 179 fill2, 38 fill1
    * - Core
-     - 43.70 x 40.80 um, 1783.0 um2, 10 rows
+     - 44.16 x 40.80 um, 1801.7 um2, 10 rows
    * - Utilisation and placement density
-     - 58.9 % (cells and taps), 0.6895
+     - 58.8 % (cells and taps), 0.6875
    * - Wire length
-     - 865 um
+     - 895 um
    * - Run time on 8 cores
-     - 8.7 s OpenROAD, 1.1 s Magic
+     - 7.8 s OpenROAD, 0.9 s Magic
 
 ``signoff run`` judges the routed GDS in its routed check: every cell as
 drawn is used, Magic and KLayout find no DRC violation, and LVS matches
@@ -1095,25 +1153,25 @@ input low. They are listed below with the figures of their reports.
      - 1, 2
      - 36.7 %
      - 0.4667
-     - 1.5 s
+     - 1.8 s
    * - block_three
      - dual-rail AND3 with validity
      - 3, 2
      - 55.0 %
      - 0.6500
-     - 2.5 s
+     - 3.8 s
    * - block_small
      - dual-rail full adder with done
      - 19, 12
      - 58.0 %
      - 0.6795
-     - 3.8 s
+     - 5.0 s
    * - block_array
      - 10-bit ripple-carry adder of ten full-adder submodules
      - 160, 81
      - 59.4 %
      - 0.6940
-     - 24.9 s
+     - 18.9 s
 
 7.4 Timing and power of the routed blocks
 -----------------------------------------
@@ -1135,32 +1193,32 @@ commit.
      - ss (ns)
    * - cmp4_dr
      - done, ko
-     - 3.671, 3.738
-     - 6.012, 6.113
+     - 3.234, 3.303
+     - 5.429, 5.534
    * - cmp4_dr
      - eq_0, eq_1
-     - 2.521, 2.127
-     - 4.248, 3.239
+     - 2.326, 1.691
+     - 3.984, 2.661
    * - block_one
      - z
-     - 0.327
-     - 0.452
+     - 0.249
+     - 0.348
    * - block_three
      - valid
-     - 0.775
-     - 1.328
+     - 0.759
+     - 1.340
    * - block_small
      - done
-     - 1.780
-     - 2.888
+     - 1.543
+     - 2.583
    * - block_array
      - s9_1, at the end of the carry chain
-     - 12.471
-     - 20.550
+     - 11.002
+     - 18.710
 
-The comparator drew 237.2 uW at tt and 182.6 uW at ss over its VCD, which
-holds 256 DATA-NULL cycles in 1.541 us, so one cycle takes about 1.43 pJ at
-tt and 1.10 pJ at ss. The VCD annotates 224 pins, and the 44 that it
+The comparator drew 260.7 uW at tt and 202.8 uW at ss over its VCD, which
+holds 256 DATA-NULL cycles in 1.423 us, so one cycle takes about 1.45 pJ at
+tt and 1.13 pJ at ss. The VCD annotates 224 pins, and the 44 that it
 leaves are the two supplies and the internal node IQ of each of the 42
 cells with hysteresis. A path is reckoned a second way in ``tests/test_sta.py``: each
 cell delay on the path to done, read from the Liberty tables at the slew and
@@ -1298,8 +1356,7 @@ a resting rail above 10 % at any time of its cycle, and a spec row bounds
 the misses of every block at 0.
 
 The table below gives the figures of ``signoff run signoff/obthr12.toml``
-on the working tree of commit 8c40f8b with the bench added (before it was
-committed).
+on this commit.
 
 .. list-table::
    :header-rows: 1
@@ -1314,83 +1371,83 @@ committed).
      - Misses
    * - and2_robust
      - tt
-     - 66.8
-     - 272
-     - 688
+     - 66.7
+     - 280
+     - 612
      - -
      - 0
    * - and2_robust
      - ss
-     - 51.2
-     - 438
-     - 1133
+     - 51.9
+     - 454
+     - 1031
      - -
      - 0
    * - and2_eager
      - tt
-     - 29.6
-     - 161
-     - 291
-     - 90
+     - 30.3
+     - 170
+     - 250
+     - 93
      - 0
    * - and2_eager
      - ss
-     - 23.4
-     - 258
-     - 432
-     - 135
+     - 24.1
+     - 274
+     - 436
+     - 139
      - 0
    * - or2_robust
      - tt
-     - 66.8
-     - 272
-     - 688
+     - 66.7
+     - 280
+     - 612
      - -
      - 0
    * - or2_robust
      - ss
-     - 51.2
-     - 438
-     - 1133
+     - 51.9
+     - 454
+     - 1031
      - -
      - 0
    * - or2_eager
      - tt
-     - 29.6
-     - 161
-     - 291
-     - 90
+     - 30.4
+     - 170
+     - 250
+     - 93
      - 0
    * - or2_eager
      - ss
-     - 23.5
-     - 258
-     - 432
-     - 135
+     - 24.2
+     - 274
+     - 436
+     - 139
      - 0
    * - xor2_robust
      - tt
-     - 71.3
-     - 264
-     - 545
+     - 71.2
+     - 273
+     - 467
      - -
      - 0
    * - xor2_robust
      - ss
-     - 55.1
-     - 426
-     - 864
+     - 55.6
+     - 441
+     - 759
      - -
      - 0
 
-The eager block of AND2 and of OR2 drew 0.44 to 0.46 times the energy of
-the robust one and reached its code in 0.59 times the DATA latency, at tt
-and ss, within the goals of 1.0. The robust AND2 and OR2 are four g22x1
+The eager block of AND2 and of OR2 drew 0.45 to 0.47 times the energy of
+the robust one and reached its code in 0.60 to 0.61 times the DATA latency,
+at tt and ss, within the goals of 1.0. The robust AND2 and OR2 are four g22x1
 and a g13x1 against one g22x1 and one g12x1, and their slowest rail passes
 two cells. The figures were checked once by hand for ``and2_eager`` at tt
 (``tests/test_block_bench.py``): the Liberty's arc and input-pin energies
 at 0.06 ns and one g22x1 input of load, and C V squared of that load for
-every output rise, give 31.2 fJ a cycle against the bench's 29.6 fJ.
+every output rise, give 32.1 fJ a cycle against the bench's 30.3 fJ.
 
 7.8 Robust paths
 ----------------

@@ -14,10 +14,10 @@ rect 646 70 676 154
 rect 718 70 748 154
 << scpmoshvt >>
 rect 80 566 110 734
-rect 646 566 676 734
-rect 718 566 748 734
 rect 309 650 509 734
 rect 551 650 581 734
+rect 646 502 676 742
+rect 718 502 748 742
 << ndiff >>
 rect 28 70 80 95
 rect 110 70 164 95
@@ -40,9 +40,6 @@ rect 748 129 800 154
 << pdiff >>
 rect 28 566 80 591
 rect 110 566 164 591
-rect 596 566 646 650
-rect 676 566 718 734
-rect 748 566 800 591
 rect 28 591 36 625
 rect 70 591 80 625
 rect 110 591 120 625
@@ -67,7 +64,11 @@ rect 792 675 800 709
 rect 28 709 80 734
 rect 110 709 309 734
 rect 581 709 646 734
-rect 748 709 800 734
+rect 596 502 646 650
+rect 596 734 646 742
+rect 676 502 718 742
+rect 748 502 800 591
+rect 748 709 800 742
 << ndiffc >>
 rect 36 95 70 129
 rect 120 95 154 129
@@ -109,39 +110,37 @@ rect 508 300 518 334
 rect 552 300 592 334
 rect 646 323 714 339
 rect 508 334 592 350
-rect 646 339 676 566
-rect 562 350 592 510
 rect 80 352 164 368
 rect 80 368 120 402
 rect 154 368 164 402
-rect 718 381 790 411
 rect 80 402 164 418
-rect 718 411 748 460
 rect 80 418 110 566
 rect 210 420 264 436
 rect 210 436 220 470
 rect 254 436 264 470
-rect 718 460 772 476
 rect 210 470 264 486
-rect 718 476 728 510
-rect 762 476 772 510
-rect 551 510 592 540
-rect 718 510 772 526
-rect 718 526 748 566
-rect 551 540 581 650
 rect 309 624 509 650
 rect 80 734 110 760
 rect 309 734 509 760
 rect 551 734 581 760
-rect 646 734 676 760
-rect 718 734 748 760
+rect 646 339 676 502
+rect 646 742 676 768
+rect 718 742 748 768
+rect 736 381 790 397
+rect 736 397 746 431
+rect 780 397 790 431
+rect 718 431 790 461
+rect 718 461 748 502
+rect 562 350 592 440
+rect 551 440 592 470
+rect 551 470 581 650
 << polycont >>
 rect 398 232 432 266
 rect 670 289 704 323
 rect 518 300 552 334
 rect 120 368 154 402
 rect 220 436 254 470
-rect 728 476 762 510
+rect 746 397 780 431
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -162,7 +161,6 @@ rect 104 368 602 402
 rect 204 436 270 470
 rect 70 300 568 334
 rect 670 273 707 339
-rect 728 460 799 527
 rect 382 232 448 266
 rect 398 17 432 232
 rect 120 17 154 145
@@ -177,6 +175,7 @@ rect 523 -17 581 17
 rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 828 17
+rect 746 381 799 459
 << viali >>
 rect 29 799 63 833
 rect 121 799 155 833
@@ -224,7 +223,7 @@ rect 0 -48 828 -17
 << labels >>
 flabel locali s 673 289 707 323 0 FreeSans 200 0 0 0 a
 port 1 nsew signal input
-flabel locali s 765 493 799 527 0 FreeSans 200 0 0 0 b
+flabel locali s 765 425 799 459 0 FreeSans 200 0 0 0 b
 port 2 nsew signal input
 flabel metal1 s 0 -48 828 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment

@@ -16,10 +16,10 @@ rect 810 70 840 154
 << scpmoshvt >>
 rect 80 566 110 734
 rect 164 566 194 734
-rect 738 566 768 734
-rect 810 566 840 734
 rect 401 650 601 734
 rect 643 650 673 734
+rect 738 502 768 742
+rect 810 502 840 742
 << ndiff >>
 rect 28 70 80 95
 rect 110 70 164 95
@@ -47,9 +47,6 @@ rect 840 129 892 154
 rect 28 566 80 591
 rect 110 566 164 591
 rect 194 566 256 591
-rect 688 566 738 650
-rect 768 566 810 734
-rect 840 566 892 591
 rect 28 591 36 625
 rect 70 591 80 625
 rect 110 591 120 625
@@ -80,7 +77,11 @@ rect 28 709 80 734
 rect 110 709 164 734
 rect 194 709 401 734
 rect 673 709 738 734
-rect 840 709 892 734
+rect 688 502 738 650
+rect 688 734 738 742
+rect 768 502 810 742
+rect 840 502 892 591
+rect 840 709 892 742
 << ndiffc >>
 rect 36 95 70 129
 rect 120 95 154 129
@@ -127,41 +128,39 @@ rect 600 300 610 334
 rect 644 300 684 334
 rect 738 323 806 339
 rect 600 334 684 350
-rect 738 339 768 566
-rect 654 350 684 510
 rect 80 352 250 368
 rect 80 368 206 402
 rect 240 368 250 402
-rect 810 381 882 411
 rect 80 402 250 418
-rect 810 411 840 460
 rect 80 418 110 566
 rect 164 418 194 566
 rect 302 420 356 436
 rect 302 436 312 470
 rect 346 436 356 470
-rect 810 460 864 476
 rect 302 470 356 486
-rect 810 476 820 510
-rect 854 476 864 510
-rect 643 510 684 540
-rect 810 510 864 526
-rect 810 526 840 566
-rect 643 540 673 650
 rect 401 624 601 650
 rect 80 734 110 760
 rect 164 734 194 760
 rect 401 734 601 760
 rect 643 734 673 760
-rect 738 734 768 760
-rect 810 734 840 760
+rect 738 339 768 502
+rect 738 742 768 768
+rect 810 742 840 768
+rect 828 381 882 397
+rect 828 397 838 431
+rect 872 397 882 431
+rect 810 431 882 461
+rect 810 461 840 502
+rect 654 350 684 440
+rect 643 440 684 470
+rect 643 470 673 650
 << polycont >>
 rect 490 232 524 266
 rect 762 289 796 323
 rect 610 300 644 334
 rect 206 368 240 402
 rect 312 436 346 470
-rect 820 476 854 510
+rect 838 397 872 431
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -187,7 +186,6 @@ rect 120 334 155 725
 rect 190 368 728 402
 rect 694 402 728 725
 rect 296 436 362 470
-rect 820 460 891 527
 rect 312 470 346 799
 rect 36 575 70 799
 rect 204 575 238 799
@@ -203,6 +201,7 @@ rect 615 799 673 833
 rect 707 799 765 833
 rect 799 799 857 833
 rect 891 799 920 833
+rect 838 381 891 459
 << viali >>
 rect 29 799 63 833
 rect 121 799 155 833
@@ -254,7 +253,7 @@ rect 0 833 920 864
 << labels >>
 flabel locali s 765 289 799 323 0 FreeSans 200 0 0 0 a
 port 1 nsew signal input
-flabel locali s 857 493 891 527 0 FreeSans 200 0 0 0 b
+flabel locali s 857 425 891 459 0 FreeSans 200 0 0 0 b
 port 2 nsew signal input
 flabel metal1 s 0 -48 920 48 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment

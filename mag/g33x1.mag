@@ -14,12 +14,12 @@ rect 701 70 731 154
 rect 800 70 830 154
 rect 884 70 914 154
 << scpmoshvt >>
-rect 701 534 731 734
-rect 800 534 830 734
-rect 884 534 914 734
 rect 80 566 110 734
 rect 364 650 564 734
 rect 606 650 636 734
+rect 701 418 731 742
+rect 800 418 830 742
+rect 884 418 914 742
 << ndiff >>
 rect 28 70 80 95
 rect 110 70 164 95
@@ -41,21 +41,14 @@ rect 110 129 164 154
 rect 636 129 701 154
 rect 914 129 966 154
 << pdiff >>
-rect 651 534 701 650
-rect 731 534 800 734
-rect 830 534 884 734
-rect 914 534 966 591
 rect 28 566 80 591
 rect 110 566 164 591
 rect 28 591 36 625
 rect 70 591 80 625
 rect 110 591 120 625
 rect 154 591 164 625
-rect 914 591 924 625
-rect 958 591 966 625
 rect 28 625 80 675
 rect 110 625 164 650
-rect 914 625 966 675
 rect 110 650 364 675
 rect 564 650 606 734
 rect 636 650 701 675
@@ -66,12 +59,23 @@ rect 154 675 220 709
 rect 254 675 364 709
 rect 636 675 646 709
 rect 680 675 701 709
-rect 914 675 924 709
-rect 958 675 966 709
 rect 28 709 80 734
 rect 110 709 364 734
 rect 636 709 701 734
-rect 914 709 966 734
+rect 651 418 701 650
+rect 651 734 701 742
+rect 731 418 800 742
+rect 830 418 884 742
+rect 914 418 966 507
+rect 914 507 924 541
+rect 958 507 966 541
+rect 914 541 966 591
+rect 914 591 924 625
+rect 958 591 966 625
+rect 914 625 966 675
+rect 914 675 924 709
+rect 958 675 966 709
+rect 914 709 966 742
 << ndiffc >>
 rect 36 95 70 129
 rect 120 95 154 129
@@ -86,6 +90,7 @@ rect 120 675 154 709
 rect 220 675 254 709
 rect 646 675 680 709
 rect 924 675 958 709
+rect 924 507 958 541
 << poly >>
 rect 80 44 110 70
 rect 164 44 564 70
@@ -96,59 +101,59 @@ rect 884 44 914 70
 rect 80 154 110 352
 rect 164 154 564 180
 rect 606 154 636 284
-rect 701 154 731 273
-rect 800 154 830 409
-rect 884 154 914 273
 rect 222 180 252 420
 rect 422 222 488 232
 rect 422 232 438 266
 rect 472 232 488 266
 rect 422 266 488 276
-rect 701 273 758 289
-rect 872 273 926 289
 rect 440 276 470 624
 rect 552 284 636 300
-rect 701 289 714 323
-rect 748 289 758 323
-rect 872 289 882 323
-rect 916 289 926 323
 rect 552 300 562 334
 rect 596 300 636 334
-rect 701 323 758 339
-rect 872 323 926 339
 rect 552 334 636 350
-rect 701 339 731 534
-rect 884 339 914 534
 rect 606 350 636 650
 rect 80 352 164 368
 rect 80 368 120 402
 rect 154 368 164 402
 rect 80 402 164 418
-rect 788 409 842 425
 rect 80 418 110 566
 rect 210 420 264 436
-rect 788 425 798 459
-rect 832 425 842 459
 rect 210 436 220 470
 rect 254 436 264 470
-rect 788 459 842 475
 rect 210 470 264 486
-rect 800 475 830 534
 rect 364 624 564 650
 rect 80 734 110 760
 rect 364 734 564 760
 rect 606 734 636 760
-rect 701 734 731 760
-rect 800 734 830 760
-rect 884 734 914 760
+rect 701 154 731 194
+rect 701 194 758 210
+rect 701 210 714 244
+rect 748 210 758 244
+rect 701 244 758 260
+rect 701 260 731 418
+rect 800 154 830 314
+rect 788 314 842 330
+rect 788 330 798 364
+rect 832 330 842 364
+rect 788 364 842 380
+rect 800 380 830 418
+rect 884 154 914 194
+rect 872 194 926 210
+rect 872 210 882 244
+rect 916 210 926 244
+rect 872 244 926 260
+rect 884 260 914 418
+rect 701 742 731 768
+rect 800 742 830 768
+rect 884 742 914 768
 << polycont >>
 rect 438 232 472 266
-rect 714 289 748 323
-rect 882 289 916 323
 rect 562 300 596 334
 rect 120 368 154 402
-rect 798 425 832 459
 rect 220 436 254 470
+rect 714 210 748 244
+rect 882 210 916 244
+rect 798 330 832 364
 << locali >>
 rect 0 799 29 833
 rect 63 799 121 833
@@ -164,15 +169,11 @@ rect 891 799 949 833
 rect 983 799 1012 833
 rect 120 575 154 799
 rect 220 470 254 799
-rect 924 575 958 799
 rect 29 79 70 725
 rect 646 79 680 725
 rect 104 368 646 402
 rect 204 436 270 470
 rect 70 300 612 334
-rect 714 273 799 339
-rect 798 409 891 475
-rect 882 273 983 339
 rect 422 232 488 266
 rect 438 17 472 232
 rect 120 17 154 145
@@ -189,6 +190,10 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1012 17
+rect 924 491 958 799
+rect 714 194 799 260
+rect 798 314 891 391
+rect 882 194 983 260
 << viali >>
 rect 29 799 63 833
 rect 121 799 155 833
@@ -242,11 +247,11 @@ rect 891 -17 949 17
 rect 983 -17 1012 17
 rect 0 -48 1012 -17
 << labels >>
-flabel locali s 765 289 799 323 0 FreeSans 200 0 0 0 a
+flabel locali s 765 221 799 255 0 FreeSans 200 0 0 0 a
 port 1 nsew signal input
-flabel locali s 857 425 891 459 0 FreeSans 200 0 0 0 b
+flabel locali s 857 357 891 391 0 FreeSans 200 0 0 0 b
 port 2 nsew signal input
-flabel locali s 949 289 983 323 0 FreeSans 200 0 0 0 c
+flabel locali s 949 221 983 255 0 FreeSans 200 0 0 0 c
 port 3 nsew signal input
 flabel metal1 s 0 -48 1012 48 0 FreeSans 200 0 0 0 VGND
 port 4 nsew ground bidirectional abutment

@@ -203,8 +203,8 @@ def test_record_run_is_named(pages):
 def test_leakage_of_a_c_element(pages):
     rows = table(pages["g22x1"], "Leakage")
     assert [row[0] for row in rows[1:]] == ["cell_leakage_power", "Least state", "Greatest state"]
-    # 0.00433744 nW in the tt Liberty
-    assert rows[1][1] == "4.34"
+    # 0.00432271 nW in the tt Liberty
+    assert rows[1][1] == "4.32"
     assert rows[1][1] != rows[1][2]
 
 

@@ -237,8 +237,8 @@ def test_g24w2x1_with_weights_swapped_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("GATE g13x1 9.3840 ", "GATE g13x1 9.3841 ", "g13x1: area 9.3841 in the GENLIB, 9.384 expected"),
-    ("PIN a INV 2.11082 ", "PIN a INV 2.11083 ", "invx1 pin a: input load 2.11083"),
-    ("PIN a INV 2.11082 100.00000", "PIN a INV 2.11082 200.00000", "invx1 pin a: maximum load 200.00000"),
+    ("PIN a INV 2.11054 ", "PIN a INV 2.11055 ", "invx1 pin a: input load 2.11055"),
+    ("PIN a INV 2.11054 100.00000", "PIN a INV 2.11054 200.00000", "invx1 pin a: maximum load 200.00000"),
     ("PIN a INV ", "PIN a NONINV ", "invx1 pin a: phase NONINV in the GENLIB, INV expected"),
     ("GATE bufx2 7.5072 O=a;", "GATE bufx2 7.5072 Z=a;", "bufx2: output Z in the GENLIB, O expected"),
 ], ids=["area", "input_load", "max_load", "phase", "output"])
@@ -314,8 +314,8 @@ def test_garbled_gate_fails(old, new, message, tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("PIN a INV 2.11082 100.00000 ", "PIN a INV 2.11082 ", "a PIN line has 9 fields, this has 8"),
-    ("PIN a INV 2.11082 ", "PIN a INV 2.1l082 ", "'2.1l082' is not a number"),
+    ("PIN a INV 2.11054 100.00000 ", "PIN a INV 2.11054 ", "a PIN line has 9 fields, this has 8"),
+    ("PIN a INV 2.11054 ", "PIN a INV 2.1l054 ", "'2.1l054' is not a number"),
     ("PIN a INV ", "PIN a NEG ", "phase 'NEG' is not one of INV NONINV UNKNOWN"),
 ], ids=["pin_fields", "pin_number", "pin_phase"])
 def test_garbled_pin_fails(old, new, message, tmp_path):

@@ -48,7 +48,7 @@ module bufx2 (
     bufx2_table function_table (O, a);
 
     specify
-        (a => O) = (0.1465608, 0.2102162);
+        (a => O) = (0.1465635, 0.2102042);
     endspecify
 endmodule
 `endcelldefine

@@ -50,8 +50,8 @@ module g12x1 (
     g12x1_table function_table (O, a, b);
 
     specify
-        (a => O) = (0.1566489, 0.3068439);
-        (b => O) = (0.1628929, 0.3278713);
+        (a => O) = (0.1566554, 0.3068489);
+        (b => O) = (0.1629001, 0.3278832);
     endspecify
 endmodule
 `endcelldefine

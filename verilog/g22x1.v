@@ -56,8 +56,8 @@ module g22x1 (
     g22x1_table function_table (O, a, b);
 
     specify
-        (a => O) = (0.2331866, 0.3714999);
-        (b => O) = (0.2222773, 0.3735290);
+        (a => O) = (0.2388740, 0.2818558);
+        (b => O) = (0.2250164, 0.2863508);
     endspecify
 endmodule
 `endcelldefine

@@ -56,8 +56,8 @@ module g22x2 (
     g22x2_table function_table (O, a, b);
 
     specify
-        (a => O) = (0.2248073, 0.4028292);
-        (b => O) = (0.2135912, 0.4038403);
+        (a => O) = (0.2304694, 0.2948880);
+        (b => O) = (0.2163267, 0.2986923);
     endspecify
 endmodule
 `endcelldefine

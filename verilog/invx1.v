@@ -48,7 +48,7 @@ module invx1 (
     invx1_table function_table (O, a);
 
     specify
-        (a => O) = (0.1441079, 0.0849665);
+        (a => O) = (0.1441085, 0.0849653);
     endspecify
 endmodule
 `endcelldefine

@@ -15,8 +15,8 @@ Every cell of the specification is drawn: the central four, the double-drive C-e
 | g12x1 | OR2 (NOR2 and inverter) | 4 | 7.507 | 6 |
 | g13x1 | OR3 (NOR3 and inverter) | 5 | 9.384 | 8 |
 | g22x2 | 2-input C-element, double drive | 10 | 18.768 | 12 |
-| g23x1 | 2-of-3 gate with hysteresis | 12 | 22.522 | 14 |
-| g24w2x1 | 2-of-4 gate with hysteresis, input a weighted 2 | 13 | 24.398 | 16 |
+| g23x1 | 2-of-3 gate with hysteresis | 13 | 24.398 | 14 |
+| g24w2x1 | 2-of-4 gate with hysteresis, input a weighted 2 | 16 | 30.029 | 16 |
 | invx1 | inverter | 3 | 5.630 | 2 |
 | bufx2 | buffer, double drive | 4 | 7.507 | 6 |
 | tiehl | tie, HI and LO | 3 | 5.630 | 4 |
@@ -27,7 +27,7 @@ The cells route in a real block. A 4-bit dual-rail equality comparator that uses
 
 The GENLIB file `genlib/obthr12.genlib`, for mapping with ATN_OPT or ABC, takes each cell's area from its LEF and its delays from the tt Liberty, and `make check-genlib` recomputes every figure from those files (section 3.5 of `doc/library.rst`).
 
-Each cell has a one-page datasheet, `doc/cells/CELL.rst`, generated from the cell table, the LEF, the tt and ss Liberty and the energy record. Each logic cell is set beside the sky130_fd_sc_hd cell that a user would place instead, in energy per DATA-NULL-DATA cycle, delay and area (section 6.1 of `doc/library.rst`). Five of the seven cells with a kit peer draw less energy than it at 5 fF and 20 fF, at tt and ss. The C-elements g22x1 and g22x2 draw up to 1.07 and 1.19 times the energy of maj3_1 with its output fed back, and stand in `signoff/pending`.
+Each cell has a one-page datasheet, `doc/cells/CELL.rst`, generated from the cell table, the LEF, the tt and ss Liberty and the energy record. Each logic cell is set beside the sky130_fd_sc_hd cell that a user would place instead, in energy per DATA-NULL-DATA cycle, delay and area (section 6.1 of `doc/library.rst`). Five of the seven cells with a kit peer draw less energy than it at 5 fF and 20 fF, at tt and ss. The C-elements g22x1 and g22x2 draw up to 1.05 and 1.16 times the energy of maj3_1 with its output fed back, and stand in `signoff/pending`.
 
 The dual-rail blocks that ATN_OPT expands each two-input gate into, robust and eager, are stated once in `tcl/blocks.tcl` and written to `block/dr/`. `make check-blocks` runs each in Icarus over every code and order of arrival and departure, `benches/blocks.sp` measures their energy and latency at tt and ss, and `make check-robust` checks that every signal of a network keeps a path of robust blocks to an output (sections 7.6 to 7.8 of `doc/library.rst`).
 
