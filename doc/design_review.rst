@@ -384,6 +384,12 @@ that showed it.
        samples.
      - Wider stacks, longer limiters in g23x1, g24w2x1.
      - ``*_reset_cold`` rows, ``signoff/keeper.toml``
+   * - S3
+     - medium
+     - Section 5 listed only corners, so 1.6 to 1.95 V and -40 to 100 C
+       read as the range at sf and fs, run at 1.8 V, 25 C alone.
+     - Range and sf, fs limits stated.
+     - none needed
 
 4 Checked and found sound
 =========================

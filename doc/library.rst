@@ -319,7 +319,9 @@ Z holds the state while the inputs disagree. Its two devices have the
 minimum length and connect to Z. Each is in series with a long-channel
 limiter at its rail end, whose gate is on the opposite rail, so the keeper
 stays weaker than the stacks while O sees only two minimum gates and no
-long channel hangs on Z. The sizes are given below, in um.
+long channel hangs on Z. The flip bench holds the keeper weaker at the five
+corners of section 5, and the reset also at 1.6 V and -40 C at tt, ss and
+ff. The sizes are given below, in um.
 
 .. list-table::
    :header-rows: 1
@@ -383,19 +385,19 @@ reset to flip at 1.6 V and -40 C at tt, ss and ff, and over 30 mismatch
 samples at ss.
 
 The cell height bounds a stack's width. Its diffusion must lie 0.18 um
-inside the n-well, which starts at mid-height, and 0.18 um inside the hvtp
-implant, which stops 0.19 um below the top edge to keep the implant
-spacing to the mirrored row above. This leaves at most 1.63 um, less where
-the gate contacts of the stack, which sit below it 0.235 um from its
+inside the n-well, which starts 1.9 um above the bottom edge, and 0.18 um
+inside the hvtp implant, which stops 0.19 um below the top edge to keep the
+implant spacing to the mirrored row above. This leaves at most 1.63 um, less
+where the gate contacts of the stack, which sit below it 0.235 um from its
 diffusion, need more than one row. g22x1 and g22x2 have a 1.2 um stack
 against the 1.78 um NMOS limiter that fits nine sites, and g33x1 a 1.62 um
 stack against a 2.0 um limiter. The contacts of the three stack gates of
-g23x1 take two rows, which leaves 1.52 um for its stack, and 13 sites hold
-a 1.84 um limiter. In g24w2x1 the contacts of the four stack gates take
-three rows, so its stack is 1.5 um wide and its limiter 2.83 um long, in
-16 sites. With every device nominal, every cell still resets at ss, -40 C
-and 1.45 V, the slowest being g23x1 in 3.9 ns (``signoff sim
-signoff/keeper.toml flip --corner ss --at temp=-40 --at vdd=1.45``).
+g23x1 take two rows, which leaves 1.52 um for its stack, and 13 sites hold a
+1.84 um limiter. In g24w2x1 the contacts of the four stack gates take three
+rows, so its stack is 1.5 um wide and its limiter 2.83 um long, in 16 sites.
+With every device nominal, every cell still resets at ss, -40 C and 1.45 V,
+the slowest being g23x1 in 3.9 ns (``signoff sim signoff/keeper.toml flip
+--corner ss --at temp=-40 --at vdd=1.45``).
 
 A limiter placed next to Z puts its whole inverted channel on Z, and the
 keeper then fights each transition for longer. With the limiter at the rail
@@ -436,8 +438,8 @@ the reset cases at ss, 1.6 V and -40 C run over 30 samples too. The
 figures below come from ``signoff run`` of ``signoff/keeper.toml`` and
 ``signoff/obthr12.toml`` on this commit (nominal, and the worst of 30
 samples), with the limits of 5 ns and 0.9 of the supply. The hold rows are
-locked at tt and ss only. The slowest flip of every corner is a g24w2x1
-reset, whose four-high PMOS stack pulls Z up against the keeper.
+locked at tt and ss only. The slowest flip at each of the five corners is
+a g24w2x1 reset, whose four-high PMOS stack pulls Z up against the keeper.
 
 .. list-table::
    :header-rows: 1
@@ -662,6 +664,14 @@ them is run per grid point, with the input ramp and the load changed by
      - those of the decks of ``signoff``'s arcs check, and gmin 1e-15 S,
        which ``signoff/obthr12.toml`` sets for every simulation
 
+The cells are meant to work from 1.6 to 1.95 V and from -40 to 100 C at tt,
+ss and ff. The skewed corners sf and fs are characterised and checked at
+1.8 V and 25 C only. At sf and -40 C no row holds the reset of the cells
+with hysteresis. A run of the flip bench made for the reset repair
+(``signoff sim signoff/keeper.toml flip --corner sf --at temp=-40 --at
+vdd=1.8``, and again at 1.6 V) found every reset flipping there with every
+device nominal, but it was not run over mismatch and is not part of CI.
+
 Energy is the charge drawn from VPWR from the input edge to the end of the
 window, less the leakage of the state before the edge, times the supply.
 For an output rise the load's C V squared is taken off, so the sum of
@@ -691,9 +701,9 @@ line-buffered into the log, because a block-buffered measure line was once
 cut in two by the model warnings that it writes unbuffered.
 
 The nine logic cells and the tie take 162 circuits a corner. On 8 cores,
-with tt and ss side by side, the run of step 5 took 934 s at tt and 1014 s
-at ss. With the seven threshold cells alone a 2-core CI run took 851 s and
-934 s.
+with tt and ss side by side, the CI run of commit 068ff1e took 1063 s at tt
+and 1163 s at ss. With the seven threshold cells alone a 2-core CI run took
+851 s and 934 s.
 
 6 Timing and power
 ==================
