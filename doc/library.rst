@@ -318,10 +318,10 @@ it high, and an output inverter drives O from Z. An inverter from O back to
 Z holds the state while the inputs disagree. Its two devices have the
 minimum length and connect to Z. Each is in series with a long-channel
 limiter at its rail end, whose gate is on the opposite rail, so the keeper
-stays weaker than the stacks while O sees only two minimum gates and no
-long channel hangs on Z. The flip bench holds the keeper weaker at the five
-corners of section 5, and the reset also at 1.6 V and -40 C at tt, ss and
-ff. The sizes are given below, in um.
+stays weaker than the stacks at the five corners of section 5, and against
+the reset stack also at 1.6 V and -40 C (below), while O sees only two
+minimum gates and no long channel hangs on Z. The sizes are given below, in
+um.
 
 .. list-table::
    :header-rows: 1
